@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from measure import rectifier, testmode
+from measure.waveforms import CYCLE_S, MeasurementError, crossings, integral, read_table
+
+STEP = 0.05e-9
+
+
+def grid(cycles):
+    return np.arange(0.0, cycles * CYCLE_S, STEP)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows)
+    path.write_text(text + "\n")
+    return path
+
+
+def rectifier_wave(cycles=137, on_delay=(1.5, -0.7), off_delay=(-0.5, 0.8), input_watts=0.1, output_watts=0.09):
+    """A side's AC is a triangle that crosses V_O up at 0.2 T and down at 0.3 T; GP switches around those instants."""
+    time = grid(cycles)
+    phase = (time / CYCLE_S) % 1.0
+    vo = np.full_like(time, 1.8)
+    wave = {"time": time, "vo": vo}
+    for side, (on, off) in enumerate(zip(on_delay, off_delay)):
+        shifted = (phase + 0.5 * side) % 1.0
+        wave[f"ac{side + 1}"] = 1.8 + 4.0 * (0.05 - np.abs(shifted - 0.25))
+        gate_on = (shifted >= 0.2 + on * 1e-9 / CYCLE_S) & (shifted < 0.3 + off * 1e-9 / CYCLE_S)
+        wave[f"gp{side + 1}"] = np.where(gate_on, 0.0, 1.8)
+    wave["iac1"] = input_watts * wave["ac1"] / np.mean(wave["ac1"] ** 2)
+    wave["iac2"] = np.zeros_like(time)
+    wave["iload"] = np.full_like(time, output_watts / 1.8)
+    wave["gs"] = np.zeros_like(time)
+    wave["ramp_rst"] = np.where((time / CYCLE_S) % 16 < 1, 1.2, 0.0)
+    wave["ictl"] = np.full_like(time, 300e-6)
+    wave["idvdd"] = np.full_like(time, 5e-6)
+    wave["idrv"] = np.full_like(time, 1e-3)
+    return wave
+
+
+def figure(found, name):
+    return [value for key, value in found if key == name]
+
+
+def test_crossings_interpolate_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, value, 0.25, +1) == pytest.approx([0.25, 2.25])
+    assert crossings(time, value, 0.25, -1) == pytest.approx([1.75])
+
+
+def test_integral_interpolates_its_ends():
+    time = np.linspace(0.0, 1.0, 11)
+    assert integral(time, 2 * time, 0.25, 0.75) == pytest.approx(0.5)
+
+
+def test_delays_have_the_right_sign_and_edge():
+    found = rectifier.figures(rectifier_wave())
+    on, off = figure(found, "delay_on_ns"), figure(found, "delay_off_ns")
+    assert len(on) == 32 and len(off) == 32
+    assert sorted(on) == pytest.approx([-0.7] * 16 + [1.5] * 16, abs=0.06)
+    assert sorted(off) == pytest.approx([-0.5] * 16 + [0.8] * 16, abs=0.06)
+
+
+def test_delays_follow_the_side_in_both_orders():
+    first = rectifier.figures(rectifier_wave(on_delay=(1.9, 0.2)))
+    second = rectifier.figures(rectifier_wave(on_delay=(0.2, 1.9)))
+    assert max(figure(first, "delay_on_ns")) == pytest.approx(1.9, abs=0.06)
+    assert max(figure(second, "delay_on_ns")) == pytest.approx(1.9, abs=0.06)
+
+
+def test_runt_turn_on_is_a_failed_figure():
+    wave = rectifier_wave()
+    wave["ac1"] = np.full_like(wave["time"], 1.0)
+    on = figure(rectifier.figures(wave), "delay_on_ns")
+    assert any(np.isnan(on)) and not all(np.isnan(on))
+
+
+def test_efficiency_is_output_over_input():
+    found = rectifier.figures(rectifier_wave(input_watts=0.1, output_watts=0.09))
+    assert figure(found, "pce_pct") == [pytest.approx(90.0, rel=1e-3)]
+
+
+def test_efficiency_counts_charge_taken_from_the_load_capacitor():
+    wave = rectifier_wave(input_watts=0.1, output_watts=0.09)
+    start, stop, _ = rectifier.pwm_window(wave)
+    # C_L gives up charge: the load network takes less than R_L alone
+    wave["iload"] = wave["iload"] - 1e-3
+    assert rectifier.efficiency(wave, start, stop) == pytest.approx(100 * (0.09 - 1.8e-3) / 0.1, rel=1e-3)
+
+
+def test_ripple_reports_both_extremes_in_either_order():
+    for dip, peak in ((103.5, 120.2), (120.2, 103.5)):
+        wave = rectifier_wave()
+        cycle = wave["time"] / CYCLE_S
+        wave["vo"] = wave["vo"] - 0.03 * (np.abs(cycle - 110.0) < 0.1) + 0.02 * (np.abs(cycle - 125.0) < 0.1)
+        wave["vo"] = wave["vo"] - 0.5 * (np.abs(cycle - dip) < 0.1) + 0.5 * (np.abs(cycle - peak) < 0.1)
+        low, high = rectifier.ripple(wave)
+        if dip < 104:
+            assert (low, high) == (pytest.approx(1.77), pytest.approx(2.3))
+        else:
+            assert (low, high) == (pytest.approx(1.3), pytest.approx(1.82))
+
+
+def test_window_is_the_last_two_whole_periods():
+    wave = rectifier_wave()
+    start, stop, _ = rectifier.pwm_window(wave)
+    assert (stop - start) / CYCLE_S == pytest.approx(32, abs=0.01)
+    assert stop <= wave["time"][-1]
+
+
+def test_control_current_adds_the_logic_supply():
+    found = rectifier.figures(rectifier_wave())
+    assert figure(found, "icontrol_ua") == [pytest.approx(305.0)]
+
+
+def test_vcr_uses_the_peak_of_the_differential_input():
+    wave = rectifier_wave()
+    wave["ac2"] = np.zeros_like(wave["time"])
+    wave["ac1"] = 2.0 * np.sin(2 * np.pi * wave["time"] / CYCLE_S)
+    start, stop, _ = rectifier.pwm_window(wave)
+    assert rectifier.conversion_ratio(wave, start, stop) == pytest.approx(90.0, rel=1e-3)
+
+
+def build_testmode_wave(errors_mv=(1.0, -2.0, 3.0, -4.0), kick_mv=0.0):
+    time = grid(170)
+    frozen, step = 100 * CYCLE_S, 16 * CYCLE_S
+    held = {"vc_on1": 0.4, "vc_off1": 0.9, "vc_on2": 0.5, "vc_off2": 0.8}
+    wave = {"time": time, "vo": 1.8 + 0.1 * np.sin(time * 1e6)}
+    wave["freeze"] = np.where(time >= frozen, 1.2, 0.0)
+    code = np.clip(((time - frozen) // step).astype(int), 0, 3) * (time >= frozen)
+    wave["sel0"] = np.where(code % 2 == 1, 1.2, 0.0)
+    wave["sel1"] = np.where(code >= 2, 1.2, 0.0)
+    read = np.zeros_like(time)
+    for channel, (name, value) in enumerate(held.items()):
+        wave[name] = np.full_like(time, value) + np.where(time > frozen + 10e-9, kick_mv * 1e-3, 0.0)
+        read = np.where(code == channel, value + errors_mv[channel] * 1e-3, read)
+    wave["read_out"] = np.where(time >= frozen, read, 0.0)
+    return wave
+
+
+def test_readout_errors_in_step_order():
+    found = testmode.figures(build_testmode_wave())
+    assert figure(found, "readout_error_mv") == pytest.approx([1.0, -2.0, 3.0, -4.0], abs=1e-6)
+    assert figure(found, "vo_max_v") == [pytest.approx(1.9, abs=1e-3)]
+
+
+def test_readout_reference_is_taken_before_the_kick():
+    found = testmode.figures(build_testmode_wave(errors_mv=(0, 0, 0, 0), kick_mv=7.0))
+    # the readout follows the kicked capacitor but the reference is the voltage held at FREEZE
+    wave = build_testmode_wave(errors_mv=(7, 7, 7, 7), kick_mv=7.0)
+    assert figure(testmode.figures(wave), "readout_error_mv") == pytest.approx([7.0] * 4, abs=1e-6)
+    assert figure(found, "readout_error_mv") == pytest.approx([0.0] * 4, abs=1e-6)
+
+
+def test_testmode_without_steps_fails():
+    wave = build_testmode_wave()
+    wave["sel1"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError, match="never steps"):
+        testmode.figures(wave)
+
+
+def test_missing_waveform_file_fails(tmp_path, capsys):
+    assert rectifier.main([str(tmp_path / "absent.txt")]) == 1
+    assert "no waveform file" in capsys.readouterr().err
+
+
+def test_garbled_waveform_file_fails(tmp_path, capsys):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time vo\n0 1.8\n1e-9 nan-ish\n2e-9 1.8\n")
+    assert testmode.main([str(path)]) == 1
+    assert "unreadable sample" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path):
+    path = write_table(tmp_path / "short.txt", {"time": np.arange(3.0), "vo": np.ones(3)})
+    with pytest.raises(MeasurementError, match="no column"):
+        read_table(path, rectifier.COLUMNS)
+
+
+def test_rectifier_reads_a_written_table(tmp_path, capsys):
+    wave = rectifier_wave()
+    columns = {"time": wave["time"], **{name: wave[name] for name in rectifier.COLUMNS}}
+    assert rectifier.main([str(write_table(tmp_path / "rectifier.txt", columns))]) == 0
+    assert "pce_pct = 90" in capsys.readouterr().out
