@@ -1,6 +1,7 @@
 // Mode controller of tiarect, clocked by CLK1 (one edge per carrier cycle) in the DVDD domain.
 // It divides the carrier by 16 and gives the ramp a one-cycle reset at the start of every PWM
-// period. A rising TEST forces 1X for 100 cycles so that the delay loops settle, then freezes the
+// period, and holds that reset through its own reset so that the bridge rectifies until the count
+// starts. A rising TEST forces 1X for 100 cycles so that the delay loops settle, then freezes the
 // samplers, hands 1X back to the PWM loop and steps the readout mux through the four control
 // voltages, 16 cycles each, holding the last one until TEST falls.
 `timescale 1ns / 1ps
@@ -62,7 +63,7 @@ module mode_controller #(
     always_ff @(posedge clk or negedge reset_sync_2) begin
         if (!reset_sync_2) begin
             period_count <= '0;
-            ramp_rst     <= 1'b0;
+            ramp_rst     <= 1'b1;
         end else begin
             period_count <= period_count + 4'd1;
             ramp_rst     <= (period_count == 4'd15);

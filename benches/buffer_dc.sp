@@ -1,0 +1,47 @@
+* readout_buffer DC error across its input range, through the mux into 1 Mohm
+.include ../ip/bias.spice
+.include ../ip/readout_mux.spice
+.include ../ip/readout_buffer.spice
+
+VSUP VO_CTL 0 {vdd}
+VBUFSUP VO_BUF 0 {vdd}
+XBIAS HS1 HS2 CLK RMP EA PWM IB_BUF VO_CTL 0 bias
+RHS1 HS1 0 1
+RHS2 HS2 0 1
+RCLK CLK 0 1
+RRMP RMP 0 1
+REA EA 0 1
+RPWM PWM 0 1
+
+VC1 VC_ON1 0 0.6
+VC2 VC_OFF1 0 0.3
+VC3 VC_ON2 0 0.6
+VC4 VC_OFF2 0 0.9
+RSEL0 SEL0 0 100
+RSEL1 SEL1 0 100
+VEN EN 0 {vdd}
+XMUX VC_ON1 VC_OFF1 VC_ON2 VC_OFF2 SEL0 SEL1 EN MUXOUT VO_BUF 0 readout_mux
+XDUT MUXOUT EN IB_BUF READ_OUT VO_BUF 0 readout_buffer
+CLOAD READ_OUT 0 10p
+RLOAD READ_OUT 0 1Meg
+
+.dc VC1 0.1 1.2 0.01
+.control
+run
+let err = (v(READ_OUT) - v(VC_ON1))*1000
+let aerr = abs(err)
+meas dc buffer_error_mv max aerr
+meas dc err_low_mv find err at=0.1
+meas dc err_mid_mv find err at=0.65
+meas dc err_high_mv find err at=1.2
+op
+let buffer_on_ua = -i(VBUFSUP)*1e6
+echo "buffer_on_ua = $&buffer_on_ua"
+alter VEN dc = 0
+op
+let buffer_off_ua = -i(VBUFSUP)*1e6
+let out_off_v = v(READ_OUT)
+echo "buffer_off_ua = $&buffer_off_ua"
+echo "out_off_v = $&out_off_v"
+.endc
+.end

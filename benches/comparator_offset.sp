@@ -1,0 +1,118 @@
+comparator_offset: on- and off-offset against VC_ON and VC_OFF, coarse ratio, delays
+.include ../ip/comparator.spice
+
+* supplies and controls
+VDD vo_ctl 0 {vdd}
+VO vo 0 {vdd}
+VAC acs vo 0
+RAC acs ac 10
+IB vo_ctl ib 1u
+VCON con 0 0
+VCOFF coff 0 0
+VSON son 0 {vdd}
+VSOFF soff 0 0
+VEN en 0 {vdd}
+
+* device under test, loaded by a gate driver input
+XCMP ac vo con coff son soff en ib out vo_ctl 0 comparator
+COUT out 0 50f
+
+.control
+op
+let supply = v(vo)
+let mid = supply/2
+set vmax = $&supply
+set half = $&mid
+
+* on-offset, fine device, coarse device held off at VC_OFF = vdd
+alter vcoff $vmax
+alter vcon 0
+dc VAC -1.2 0.1 1m
+meas dc on_min find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_min - $vmax)
+set on_offset_min_mv = $&result
+alter vcon 0.9
+dc VAC -1.2 0.1 1m
+meas dc on_mid find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_mid - $vmax)
+set on_offset_mid_mv = $&result
+alter vcon $vmax
+dc VAC -1.2 0.1 1m
+meas dc on_max find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_max - $vmax)
+set on_offset_max_mv = $&result
+
+* coarse path alone at VC_OFF = 0.9 V
+alter vcoff 0.9
+dc VAC -1.2 0.1 1m
+meas dc on_coarse find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_coarse - $vmax)
+set on_offset_coarse_mv = $&result
+
+* off-offset against VC_OFF, on-offset shorted
+alter vson 0
+alter vsoff $vmax
+alter vcoff 0
+dc VAC -0.02 0.1 0.1m
+meas dc off_min find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_min - $vmax)
+set off_offset_min_mv = $&result
+alter vcoff 0.9
+dc VAC -0.02 0.1 0.1m
+meas dc off_mid find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_mid - $vmax)
+set off_offset_mid_mv = $&result
+alter vcoff $vmax
+dc VAC -0.02 0.1 0.1m
+meas dc off_max find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_max - $vmax)
+set off_offset_max_mv = $&result
+
+* both networks shorted
+alter vsoff 0
+dc VAC -0.02 0.02 0.1m
+meas dc trip_zero find v(acs) when v(out)=$half cross=1
+let result = 1000*(trip_zero - $vmax)
+set zero_offset_mv = $&result
+
+* coarse to off ratio at the same VC_OFF, systematic part removed
+let result = ($on_offset_coarse_mv + $zero_offset_mv)/($off_offset_mid_mv - $zero_offset_mv)
+set coarse_ratio = $&result
+
+echo "on_offset_min_mv = $on_offset_min_mv"
+echo "on_offset_mid_mv = $on_offset_mid_mv"
+echo "on_offset_max_mv = $on_offset_max_mv"
+echo "on_offset_coarse_mv = $on_offset_coarse_mv"
+echo "off_offset_min_mv = $off_offset_min_mv"
+echo "off_offset_mid_mv = $off_offset_mid_mv"
+echo "off_offset_max_mv = $off_offset_max_mv"
+echo "zero_offset_mv = $zero_offset_mv"
+echo "coarse_ratio = $coarse_ratio"
+.endc
+
+* delay with offsets near zero: 200 mV/ns rise, then a 5 mV/ns fall during conduction
+.control
+alter VAC pwl = [ 0 -1.8 20n -1.8 29.5n 0.1 60n 0.1 100n -0.1 110n -2.1 147.5n -2.1 ]
+alter vcon 0
+alter vcoff 0
+alter vson pwl = [ 0 1.8 45n 1.8 45.5n 0 140n 0 ]
+alter vsoff pwl = [ 0 0 45n 0 45.5n 1.8 140n 1.8 ]
+tran 20p 147.5n
+meas tran t_ac_rise when v(ac)=v(vo) rise=1
+meas tran t_out_rise when v(out)=$half rise=1
+meas tran t_ac_fall when v(ac)=v(vo) fall=1
+meas tran t_out_fall when v(out)=$half fall=1
+let result = (t_out_rise - t_ac_rise)*1e9
+set delay_on_ns = $&result
+let result = (t_out_fall - t_ac_fall)*1e9
+set delay_off_ns = $&result
+meas tran i_ctl avg i(VDD) from=0 to=147.5n
+meas tran i_vo avg i(VO) from=0 to=147.5n
+meas tran i_ac avg i(VAC) from=0 to=147.5n
+let result = -(i_ctl + i_vo)*1e6
+set iq_ua = $&result
+echo "delay_on_ns = $delay_on_ns"
+echo "delay_off_ns = $delay_off_ns"
+echo "iq_ua = $iq_ua"
+.endc
+.end

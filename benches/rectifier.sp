@@ -1,0 +1,36 @@
+rectifier: whole tiarect circuit on the bench link, 136 carrier cycles
+.include cells.inc
+.include link.inc
+.param rload=50 test_cycle=1000
+
+xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
+
+* start state: hold and control capacitors empty, type-II network at the typical duty of the load
+.param ea_start={rload < 100 ? 0.35 : rload < 300 ? 0.12 : 0.06}
+.ic v(xdut.vc_on1)=0 v(xdut.vc_off1)=0 v(xdut.vc_on2)=0 v(xdut.vc_off2)=0
+.ic v(xdut.xside1.ac_on)=0 v(xdut.xside1.vo_on)=0 v(xdut.xside1.ac_off)=0 v(xdut.xside1.vo_off)=0
+.ic v(xdut.xside2.ac_on)=0 v(xdut.xside2.vo_on)=0 v(xdut.xside2.ac_off)=0 v(xdut.xside2.vo_off)=0
+.ic v(xdut.xerror.nc1)={ea_start} v(xdut.xerror.fb)={ea_start} v(xdut.ea)={ea_start}
+.ic v(xdut.xzvs.q)=0 v(xdut.xzvs.q_b)=1.8 v(xdut.ramp)=0
+
+.tran 0.5n {136/f0}
+.save v(vo) v(ac1) v(ac2) i(vin1) i(vin2) i(vload) i(vctl) i(vdvdd) i(vdrv)
++ v(xdut.gp1) v(xdut.gp2) v(xdut.gs) v(xdut.ramp_rst_l)
+
+.control
+set xtrtol=7
+run
+set wr_singlescale
+set wr_vecnames
+let iac1 = i(vin1)
+let iac2 = i(vin2)
+let iload = i(vload)
+let ictl = i(vctl)
+let idvdd = -i(vdvdd)
+let idrv = i(vdrv)
+let gp1 = v(xdut.gp1)
+let gp2 = v(xdut.gp2)
+let gs = v(xdut.gs)
+let ramp_rst = v(xdut.ramp_rst_l)
+wrdata rectifier.txt vo ac1 ac2 iac1 iac2 iload gp1 gp2 gs ramp_rst ictl idvdd idrv
+.endc

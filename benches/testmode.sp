@@ -1,0 +1,33 @@
+testmode: whole tiarect circuit reading out its delay-compensation state, 170 carrier cycles
+.include cells.inc
+.include link.inc
+.param rload=50 test_cycle=4
+
+xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
+
+* start state: hold and control capacitors empty, type-II network at the typical duty of the load
+.param ea_start={rload < 100 ? 0.35 : rload < 300 ? 0.12 : 0.06}
+.ic v(xdut.vc_on1)=0 v(xdut.vc_off1)=0 v(xdut.vc_on2)=0 v(xdut.vc_off2)=0
+.ic v(xdut.xside1.ac_on)=0 v(xdut.xside1.vo_on)=0 v(xdut.xside1.ac_off)=0 v(xdut.xside1.vo_off)=0
+.ic v(xdut.xside2.ac_on)=0 v(xdut.xside2.vo_on)=0 v(xdut.xside2.ac_off)=0 v(xdut.xside2.vo_off)=0
+.ic v(xdut.xerror.nc1)={ea_start} v(xdut.xerror.fb)={ea_start} v(xdut.ea)={ea_start}
+.ic v(xdut.xzvs.q)=0 v(xdut.xzvs.q_b)=1.8 v(xdut.ramp)=0
+
+.tran 0.5n {170/f0}
+.save v(vo) v(read_out) v(xdut.freeze_l) v(xdut.sel0_l) v(xdut.sel1_l)
++ v(xdut.vc_on1) v(xdut.vc_off1) v(xdut.vc_on2) v(xdut.vc_off2)
+
+.control
+set xtrtol=7
+run
+set wr_singlescale
+set wr_vecnames
+let freeze = v(xdut.freeze_l)
+let sel0 = v(xdut.sel0_l)
+let sel1 = v(xdut.sel1_l)
+let vc_on1 = v(xdut.vc_on1)
+let vc_off1 = v(xdut.vc_off1)
+let vc_on2 = v(xdut.vc_on2)
+let vc_off2 = v(xdut.vc_off2)
+wrdata testmode.txt vo freeze sel0 sel1 read_out vc_on1 vc_off1 vc_on2 vc_off2
+.endc

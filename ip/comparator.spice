@@ -1,0 +1,51 @@
+* comparator: push-pull common-gate comparator with PMOS-resistor offsets
+.subckt comparator AC VO VC_ON VC_OFF S_ON S_OFF EN IB OUT VO_CTL VSS
+
+* bias
+XMB IB IB VSS VSS sg13_hv_nmos w=2u l=2u $ unit, long for mirror accuracy
+XMS1 GL IB VSS VSS sg13_hv_nmos w=2u l=2u m=6 $ 6 uA a branch, delay against current
+XMS3 GR IB VSS VSS sg13_hv_nmos w=2u l=2u m=6 $ 6 uA a branch, delay against current
+
+* pull-up pair, reference diode on the VO side
+XMP1 GL GL S1 VO_CTL sg13_hv_pmos w=4u l=0.4u $ short for speed, the loops take its offset
+XMP2 X GL S2 VO_CTL sg13_hv_pmos w=4u l=0.4u $ twin of XMP1
+
+* pull-down pair, reference diode on the AC side
+XMP3 GR GR S3 VO_CTL sg13_hv_pmos w=4u l=0.4u $ twin of XMP1
+XMP4 Y GR S4 VO_CTL sg13_hv_pmos w=4u l=0.4u $ twin of XMP1
+XMN4 Y Y VSS VSS sg13_hv_nmos w=2u l=0.45u $ short for speed
+XMN5 X Y VSS VSS sg13_hv_nmos w=2u l=0.45u $ 1:1 pull-down
+* While AC is low GR would fall to ground and MP4 would draw hundreds of uA, so GR
+* is held about one threshold below VO_CTL.
+XMCL VO_CTL VO_CTL GR VSS sg13_hv_nmos w=2u l=0.45u $ keeps the low-AC current near 12 uA
+
+* on-offset network, VO side of each pair
+XRB1 S1 VSS VO VO_CTL sg13_hv_pmos w=0.5u l=3u $ bounds the on-offset near 0.8 V
+XRB4 S4 VSS VO VO_CTL sg13_hv_pmos w=0.5u l=3u $ twin of XRB1
+XRF1 S1 VC_ON VO VO_CTL sg13_hv_pmos w=2u l=0.4u $ fine, 20 mV at VC_ON = 0
+XRF4 S4 VC_ON VO VO_CTL sg13_hv_pmos w=2u l=0.4u $ twin of XRF1
+XRC1 S1 VC_OFF VO VO_CTL sg13_hv_pmos w=0.5u l=1.5u $ coarse, 1/75 of the off device
+XRC4 S4 VC_OFF VO VO_CTL sg13_hv_pmos w=0.5u l=1.5u $ twin of XRC1
+XSW1 S1 S_ON VO VO_CTL sg13_hv_pmos w=20u l=0.4u $ shorts the network, 2 mV left at 6 uA
+XSW4 S4 S_ON VO VO_CTL sg13_hv_pmos w=20u l=0.4u $ twin of XSW1
+
+* off-offset network, AC side of each pair
+XRB2 AC S2 VSS rppd w=1u l=39u $ 10 kohm, bounds the off-offset at 60 mV
+XRB3 AC S3 VSS rppd w=1u l=39u $ twin of XRB2
+XRO2 S2 VC_OFF AC VO_CTL sg13_hv_pmos w=10u l=0.4u $ 3 mV at VC_OFF = 0
+XRO3 S3 VC_OFF AC VO_CTL sg13_hv_pmos w=10u l=0.4u $ twin of XRO2
+XSW2 S2 S_OFF AC VO_CTL sg13_hv_pmos w=20u l=0.4u $ shorts the network, 2 mV left at 6 uA
+XSW3 S3 S_OFF AC VO_CTL sg13_hv_pmos w=20u l=0.4u $ twin of XSW2
+
+* output logic, OUT = X and EN
+XI1P XB X VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ small load on X
+XI1N XB X VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ small load on X
+XI2P XS XB VO_CTL VO_CTL sg13_hv_pmos w=3u l=0.4u $ taper 3
+XI2N XS XB VSS VSS sg13_hv_nmos w=1.5u l=0.45u $ taper 3
+XNAP NX XS VO_CTL VO_CTL sg13_hv_pmos w=6u l=0.4u $ taper 3
+XNBP NX EN VO_CTL VO_CTL sg13_hv_pmos w=6u l=0.4u $ taper 3
+XNAN NX XS MID VSS sg13_hv_nmos w=6u l=0.45u $ series pair doubled
+XNBN MID EN VSS VSS sg13_hv_nmos w=6u l=0.45u $ series pair doubled
+XI3P OUT NX VO_CTL VO_CTL sg13_hv_pmos w=24u l=0.4u $ drives the 0.1 pF gate driver input
+XI3N OUT NX VSS VSS sg13_hv_nmos w=12u l=0.45u $ drives the 0.1 pF gate driver input
+.ends comparator

@@ -1,0 +1,55 @@
+* error_amp: gated folded cascode, PMOS input, integrating on its own C_C
+.subckt error_amp INP INN WIN VC IB VO_CTL VSS
+
+* bias
+XMB IB IB VSS VSS sg13_hv_nmos w=2u l=4u $ 1 uA reference, long for mirror matching
+XMBP VBP IB VSS VSS sg13_hv_nmos w=2u l=4u $ 1 uA into the PMOS reference
+XMPB VBP VBP VO_CTL VO_CTL sg13_hv_pmos w=2u l=4u $ PMOS reference diode
+XMBN VBNC VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ 0.5 uA into the NMOS cascode bias
+XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=8u $ weak diode puts the folding nodes near 0.25 V
+XMBC VBPC IB VSS VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA out of the PMOS cascode bias
+XMCP VBPC VBPC VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=6u $ VBPC near 0.55 V, output swings to 1.6 V
+* The gated cascode gates share charge with these weak bias nodes at every window
+* edge, so both are decoupled to keep the first nanoseconds of the window at full current.
+XCBN VBNC VSS cap_cmim w=16u l=16u $ 0.4 pF
+XCBP VBPC VO_CTL cap_cmim w=16u l=16u $ 0.4 pF
+
+* input pair
+XMT TAIL VBP VO_CTL VO_CTL sg13_hv_pmos w=6u l=4u $ 3 uA tail
+XM1 FOLDL INP TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ 48 um2 for about 1.4 mV sigma
+XM2 FOLDR INN TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ twin of XM1
+
+* folding sinks
+XMFL FOLDL IB VSS VSS sg13_hv_nmos w=6u l=4u $ 3 uA, long for low offset
+XMFR FOLDR IB VSS VSS sg13_hv_nmos w=6u l=4u $ twin of XMFL
+
+* cascodes, 1.5 uA each at balance
+XMNCL MIRROR VBNC FOLDL VSS sg13_hv_nmos w=4u l=4u $ long for 60 dB
+XMNCR VC GNC FOLDR VSS sg13_hv_nmos w=4u l=4u $ twin of XMNCL
+XMPCL MIRROR VBPC TOPL TOPL sg13_hv_pmos w=4u l=1u $ own well, low drop at 1.5 uA
+XMPCR VC GPC TOPR TOPR sg13_hv_pmos w=4u l=1u $ twin of XMPCL
+* top mirror
+XMTL TOPL MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=4u $ long for mirror matching
+XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=4u $ twin of XMTL
+
+* window gating
+* Outside the window the output branch currents are steered to the rails instead of
+* being cut off, so FOLDR and TOPR stay at their operating points and C_C sees no dead
+* time or charge dump when the window opens.
+XWI WINB WIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
+XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
+XMNCD VO_CTL GNCD FOLDR VSS sg13_hv_nmos w=4u l=4u $ copy of XMNCR
+XMPCD VSS GPCD TOPR TOPR sg13_hv_pmos w=4u l=1u $ copy of XMPCR
+* cascode gate switches
+XSNP VBNC WIN GNC VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XSNN GNC WINB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XSPP VBPC WIN GPC VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XSPN GPC WIN VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
+XDNP VBNC WINB GNCD VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XDNN GNCD WIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XDPP VBPC WINB GPCD VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XDPN GPCD WINB VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
+
+* control-voltage capacitor
+XCC VC VSS cap_cmim w=25.8u l=25.8u $ 1 pF
+.ends error_amp
