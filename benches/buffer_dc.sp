@@ -19,7 +19,10 @@ VC3 VC_ON2 0 0.6
 VC4 VC_OFF2 0 0.9
 RSEL0 SEL0 0 100
 RSEL1 SEL1 0 100
-VEN EN 0 {vdd}
+
+* EN stays high for the sweep, then falls at 6 us in the transient
+VEN ENSRC 0 PWL(0 {vdd} 6u {vdd} 6.001u 0)
+REN ENSRC EN 100
 XMUX VC_ON1 VC_OFF1 VC_ON2 VC_OFF2 SEL0 SEL1 EN MUXOUT VO_BUF 0 readout_mux
 XDUT MUXOUT EN IB_BUF READ_OUT VO_BUF 0 readout_buffer
 CLOAD READ_OUT 0 10p
@@ -34,14 +37,15 @@ meas dc buffer_error_mv max aerr
 meas dc err_low_mv find err at=0.1
 meas dc err_mid_mv find err at=0.65
 meas dc err_high_mv find err at=1.2
-op
-let buffer_on_ua = -i(VBUFSUP)*1e6
-echo "buffer_on_ua = $&buffer_on_ua"
-alter VEN dc = 0
-op
-let buffer_off_ua = -i(VBUFSUP)*1e6
-let out_off_v = v(READ_OUT)
-echo "buffer_off_ua = $&buffer_off_ua"
-echo "out_off_v = $&out_off_v"
+
+* supply current on and off, from a transient
+tran 10n 12u
+meas tran supply_on avg i(VBUFSUP) from=4u to=6u
+meas tran supply_off avg i(VBUFSUP) from=10u to=12u
+meas tran out_off_v find v(READ_OUT) at=12u
+let on_ua = -supply_on*1e6
+let off_ua = -supply_off*1e6
+echo "buffer_on_ua = $&on_ua"
+echo "buffer_off_ua = $&off_ua"
 .endc
 .end

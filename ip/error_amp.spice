@@ -2,12 +2,12 @@
 .subckt error_amp INP INN WIN VC IB VO_CTL VSS
 
 * bias
-XMB IB IB VSS VSS sg13_hv_nmos w=2u l=4u $ 1 uA reference, long for mirror matching
-XMBP VBP IB VSS VSS sg13_hv_nmos w=2u l=4u $ 1 uA into the PMOS reference
-XMPB VBP VBP VO_CTL VO_CTL sg13_hv_pmos w=2u l=4u $ PMOS reference diode
+XMB IB IB VSS VSS sg13_hv_nmos w=4u l=12u $ 1 uA reference, same L as the folding sinks
+XMBP VBP IB VSS VSS sg13_hv_nmos w=2u l=12u $ 0.5 uA into the PMOS reference
+XMPB VBP VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ PMOS reference diode
 XMBN VBNC VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ 0.5 uA into the NMOS cascode bias
-XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=8u $ weak diode puts the folding nodes near 0.25 V
-XMBC VBPC IB VSS VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA out of the PMOS cascode bias
+XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=40u $ weak diode keeps the folding sinks out of triode after a large input step
+XMBC VBPC IB VSS VSS sg13_hv_nmos w=2u l=12u $ 0.5 uA out of the PMOS cascode bias
 XMCP VBPC VBPC VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=6u $ VBPC near 0.55 V, output swings to 1.6 V
 * The gated cascode gates share charge with these weak bias nodes at every window
 * edge, so both are decoupled to keep the first nanoseconds of the window at full current.
@@ -20,8 +20,8 @@ XM1 FOLDL INP TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ 48 um2 for about 1.4 mV s
 XM2 FOLDR INN TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ twin of XM1
 
 * folding sinks
-XMFL FOLDL IB VSS VSS sg13_hv_nmos w=6u l=4u $ 3 uA, long for low offset
-XMFR FOLDR IB VSS VSS sg13_hv_nmos w=6u l=4u $ twin of XMFL
+XMFL FOLDL IB VSS VSS sg13_hv_nmos w=12u l=12u $ 3 uA, 144 um2, long for matching
+XMFR FOLDR IB VSS VSS sg13_hv_nmos w=12u l=12u $ twin of XMFL
 
 * cascodes, 1.5 uA each at balance
 XMNCL MIRROR VBNC FOLDL VSS sg13_hv_nmos w=4u l=4u $ long for 60 dB
@@ -29,8 +29,8 @@ XMNCR VC GNC FOLDR VSS sg13_hv_nmos w=4u l=4u $ twin of XMNCL
 XMPCL MIRROR VBPC TOPL TOPL sg13_hv_pmos w=4u l=1u $ own well, low drop at 1.5 uA
 XMPCR VC GPC TOPR TOPR sg13_hv_pmos w=4u l=1u $ twin of XMPCL
 * top mirror
-XMTL TOPL MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=4u $ long for mirror matching
-XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=4u $ twin of XMTL
+XMTL TOPL MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=12u $ 48 um2, long for matching
+XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=12u $ twin of XMTL
 
 * window gating
 * Outside the window the output branch currents are steered to the rails instead of

@@ -18,10 +18,12 @@ XLSV VO VO_LS IB_LSV VO_CTL VSS level_shift
 * samplers
 XSON AC_LS VO_LS CLK_ON AC_ON VO_ON VO_CTL VSS sampler
 XSOFF AC_LS VO_LS CLK_OFF AC_OFF VO_OFF VO_CTL VSS sampler
-* Dummy on the AC hold node of the off-sampler. When CLK_OFF falls its channel and
-* overlap charge lowers AC_OFF by about 13 mV, which cancels the kick that GP puts
-* on AC through the overlap capacitance of MP just before the off-sample.
-XDUM AC_OFF CLK_OFF AC_OFF VSS sg13_hv_nmos w=1.5u l=0.45u $ about 2.7 fC, estimated for MP of 17000 um
+* Kick on the off-sample. In lock the off-loop nulls AC minus VO at the sample,
+* which is taken after MP is off and AC has already started to fall, so turn-off
+* would settle early. The window edge lifts AC_OFF by a few mV just after the
+* hold, which moves the null back to a turn-off on time. The samplers track in a
+* DC test, so this does not show there as an offset.
+XCK WIN_OFF AC_OFF cap_cmim w=1.6u l=1.6u $ 3.8 fF, about 16 mV on the hold node
 
 * error amplifiers
 * A late turn-on leaves AC above VO at the on-sample, so VC_ON rises. A late

@@ -1,89 +1,55 @@
 * readout_mux: one of four control voltages onto OUT, break before make
 .subckt readout_mux VC_ON1 VC_OFF1 VC_ON2 VC_OFF2 SEL0 SEL1 EN OUT VO_CTL VSS
 
-* select inverters
-XMPS0 SEL0B SEL0 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNS0 SEL0B SEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMPS1 SEL1B SEL1 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNS1 SEL1B SEL1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* select and enable inverters
+XMPS0 SEL0_B SEL0 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ small inverter
+XMNS0 SEL0_B SEL0 VSS VSS sg13_hv_nmos w=0.35u l=0.45u $ small inverter
+XMPS1 SEL1_B SEL1 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ small inverter
+XMNS1 SEL1_B SEL1 VSS VSS sg13_hv_nmos w=0.35u l=0.45u $ small inverter
+XMPE EN_B EN VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ small inverter
+XMNE EN_B EN VSS VSS sg13_hv_nmos w=0.35u l=0.45u $ small inverter
 
-* path 1, VC_ON1
-XMPA1 NOR1M SEL1 VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u
-XMPB1 DEC1 SEL0 NOR1M VO_CTL sg13_hv_pmos w=2u l=0.4u
-XMNA1 DEC1 SEL1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMNB1 DEC1 SEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMPD1A DLY1A DEC1 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=8u $ long L, about 10 ns, which is the break before the next gate closes
-XMND1A DLY1A DEC1 VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMPD1B DLY1 DLY1A VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=8u
-XMND1B DLY1 DLY1A VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMPN1A GATE1B EN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ gate closes only once the select and its delayed copy agree, and opens at once
-XMPN1B GATE1B DEC1 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMPN1C GATE1B DLY1 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNN1A GATE1B EN NAND1M VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNN1B NAND1M DEC1 NAND1N VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNN1C NAND1N DLY1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-XMPG1 GATE1 GATE1B VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNG1 GATE1 GATE1B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMNT1 VC_ON1 GATE1 OUT VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum transmission gate, C_C has no DC load so R_on hardly matters
-XMPT1 VC_ON1 GATE1B OUT VO_CTL sg13_hv_pmos w=0.5u l=0.4u
+* decoder
+* Two NOR stacks share one enable header and one SEL1 device each. The pull-ups are
+* long so a gate closes a few ns after the old one opened (break before make). When
+* SEL1 selects the other pair, or EN is low, a bridge joins the two outputs of a pair
+* so the one SEL0 pull-down that is on discharges both.
+XMPH TOP EN_B VO_CTL VO_CTL sg13_hv_pmos w=0.35u l=4u $ slow rise
+XMPA PAIR1 SEL1 TOP VO_CTL sg13_hv_pmos w=0.35u l=4u $ slow rise
+XMPB PAIR2 SEL1_B TOP VO_CTL sg13_hv_pmos w=0.35u l=4u $ slow rise
+XMP1 GATE1 SEL0 PAIR1 VO_CTL sg13_hv_pmos w=0.35u l=10u $ slow rise
+XMP2 GATE2 SEL0_B PAIR1 VO_CTL sg13_hv_pmos w=0.35u l=10u $ slow rise
+XMP3 GATE3 SEL0 PAIR2 VO_CTL sg13_hv_pmos w=0.35u l=10u $ slow rise
+XMP4 GATE4 SEL0_B PAIR2 VO_CTL sg13_hv_pmos w=0.35u l=10u $ slow rise
+XMN1 GATE1 SEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ fast open
+XMN2 GATE2 SEL0_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ fast open
+XMN3 GATE3 SEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ fast open
+XMN4 GATE4 SEL0_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ fast open
+XMB1 GATE1 SEL1 GATE2 VSS sg13_hv_nmos w=0.5u l=0.45u $ small bridge
+XMB2 GATE1 EN_B GATE2 VSS sg13_hv_nmos w=0.5u l=0.45u $ small bridge
+XMB3 GATE3 SEL1_B GATE4 VSS sg13_hv_nmos w=0.5u l=0.45u $ small bridge
+XMB4 GATE3 EN_B GATE4 VSS sg13_hv_nmos w=0.5u l=0.45u $ small bridge
 
-* path 2, VC_OFF1
-XMPA2 NOR2M SEL1 VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u
-XMPB2 DEC2 SEL0B NOR2M VO_CTL sg13_hv_pmos w=2u l=0.4u
-XMNA2 DEC2 SEL1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMNB2 DEC2 SEL0B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMPD2A DLY2A DEC2 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=8u
-XMND2A DLY2A DEC2 VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMPD2B DLY2 DLY2A VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=8u
-XMND2B DLY2 DLY2A VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMPN2A GATE2B EN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMPN2B GATE2B DEC2 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMPN2C GATE2B DLY2 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNN2A GATE2B EN NAND2M VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNN2B NAND2M DEC2 NAND2N VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNN2C NAND2N DLY2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-XMPG2 GATE2 GATE2B VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNG2 GATE2 GATE2B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMNT2 VC_OFF1 GATE2 OUT VSS sg13_hv_nmos w=0.5u l=0.45u
-XMPT2 VC_OFF1 GATE2B OUT VO_CTL sg13_hv_pmos w=0.5u l=0.4u
+* PMOS gate drive
+* Strong pull-up and long pull-down, so a PMOS switch opens at once and closes late.
+XMPI1 GATE1_B GATE1 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ fast open
+XMNI1 GATE1_B GATE1 VSS VSS sg13_hv_nmos w=0.35u l=3u $ slow close
+XMPI2 GATE2_B GATE2 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ fast open
+XMNI2 GATE2_B GATE2 VSS VSS sg13_hv_nmos w=0.35u l=3u $ slow close
+XMPI3 GATE3_B GATE3 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ fast open
+XMNI3 GATE3_B GATE3 VSS VSS sg13_hv_nmos w=0.35u l=3u $ slow close
+XMPI4 GATE4_B GATE4 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ fast open
+XMNI4 GATE4_B GATE4 VSS VSS sg13_hv_nmos w=0.35u l=3u $ slow close
 
-* path 3, VC_ON2
-XMPA3 NOR3M SEL1B VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u
-XMPB3 DEC3 SEL0 NOR3M VO_CTL sg13_hv_pmos w=2u l=0.4u
-XMNA3 DEC3 SEL1B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMNB3 DEC3 SEL0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMPD3A DLY3A DEC3 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=8u
-XMND3A DLY3A DEC3 VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMPD3B DLY3 DLY3A VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=8u
-XMND3B DLY3 DLY3A VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMPN3A GATE3B EN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMPN3B GATE3B DEC3 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMPN3C GATE3B DLY3 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNN3A GATE3B EN NAND3M VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNN3B NAND3M DEC3 NAND3N VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNN3C NAND3N DLY3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-XMPG3 GATE3 GATE3B VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNG3 GATE3 GATE3B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMNT3 VC_ON2 GATE3 OUT VSS sg13_hv_nmos w=0.5u l=0.45u
-XMPT3 VC_ON2 GATE3B OUT VO_CTL sg13_hv_pmos w=0.5u l=0.4u
-
-* path 4, VC_OFF2
-XMPA4 NOR4M SEL1B VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u
-XMPB4 DEC4 SEL0B NOR4M VO_CTL sg13_hv_pmos w=2u l=0.4u
-XMNA4 DEC4 SEL1B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMNB4 DEC4 SEL0B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMPD4A DLY4A DEC4 VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=8u
-XMND4A DLY4A DEC4 VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMPD4B DLY4 DLY4A VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=8u
-XMND4B DLY4 DLY4A VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMPN4A GATE4B EN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMPN4B GATE4B DEC4 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMPN4C GATE4B DLY4 VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNN4A GATE4B EN NAND4M VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNN4B NAND4M DEC4 NAND4N VSS sg13_hv_nmos w=1.5u l=0.45u
-XMNN4C NAND4N DLY4 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-XMPG4 GATE4 GATE4B VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u
-XMNG4 GATE4 GATE4B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMNT4 VC_OFF2 GATE4 OUT VSS sg13_hv_nmos w=0.5u l=0.45u
-XMPT4 VC_OFF2 GATE4B OUT VO_CTL sg13_hv_pmos w=0.5u l=0.4u
+* transmission gates
+* Smallest devices. C_C has no DC load, and every fF on OUT is charge taken from the
+* next control capacitor at a step.
+XMT1 VC_ON1 GATE1 OUT VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum width
+XPT1 VC_ON1 GATE1_B OUT VO_CTL sg13_hv_pmos w=0.3u l=0.4u $ minimum width
+XMT2 VC_OFF1 GATE2 OUT VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum width
+XPT2 VC_OFF1 GATE2_B OUT VO_CTL sg13_hv_pmos w=0.3u l=0.4u $ minimum width
+XMT3 VC_ON2 GATE3 OUT VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum width
+XPT3 VC_ON2 GATE3_B OUT VO_CTL sg13_hv_pmos w=0.3u l=0.4u $ minimum width
+XMT4 VC_OFF2 GATE4 OUT VSS sg13_hv_nmos w=0.3u l=0.45u $ minimum width
+XPT4 VC_OFF2 GATE4_B OUT VO_CTL sg13_hv_pmos w=0.3u l=0.4u $ minimum width
 .ends

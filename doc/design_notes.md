@@ -1,0 +1,92 @@
+# Design notes
+
+Each design failure met while building tiarect is kept here with its cause and fix, and so is each
+attempt at a limit that is still missed. Figures name the run that made them. "Block bench" means
+the block's own deck under benches/, run with `signoff sim` on the schematic at the corner given.
+
+## Power path
+
+- zvs_driver cleared GS when P fell instead of on a CLK1 edge. The gate and source pins of the
+  pass gate that holds CLK1 were swapped. With the pins in order, GS clears 2.2 ns after the CLK1
+  edge (benches/zvs_driver.sp, tt).
+- In the first zvs_driver bench the P edges fell inside the both-low window, so GS was set by P
+  rather than by the AC pair. The P edges were moved to the AC peaks.
+- The start-up detector in weak inversion tripped anywhere from 1.01 to 1.34 V, because its
+  threshold falls from 0 C to 70 C. Running it at 0.3 uA in strong inversion, near its
+  zero-temperature-coefficient point, gives 1.14 to 1.28 V (benches/startup.sp at tt, slow, fast
+  and two crossings).
+- Hysteresis by switching the divider let STU go near 1.1 V. A weak NMOS gated by STU now holds
+  the detector, and STU falls at 0.71 to 0.85 V.
+- gate_driver with a NAND2 and four inverters took 1.6 and 2.1 ns at slow, most of the
+  comparator's 4 ns budget. One inverter into a NOR2 predriver for each output device gives 1.0
+  and 1.5 ns (benches/gate_driver_edge.sp, slow).
+- A minimum-size second-stage pair in clock_comparator gave a sigma of about 1.8 mV over ten
+  seeds. A 6 um2 pair gives about 1.1 mV, so 3 sigma plus half the hysteresis is about 3.5 mV.
+  Ten seeds is a thin estimate, and it was run outside the sign-off configuration.
+
+## Control and readout
+
+- The bias start-up device stayed on, and the reference ran at 1.8 uA, because the sense device
+  was too weak against the pull-up. The sense device was widened (W/L 10) and the pull-up made
+  80 um long, so the start-up node now rests at 20 mV.
+- With the core pair at W/L 5 the bias current spread by 30 % over corners, because the pair was
+  not in weak inversion. At W/L 20 the pair gives a clean 60 mV across the resistor.
+- With RAMP_RST lost, the ramp's follower clamp crept up as the log of time. A 60 nA hold-down
+  sink pins it (benches/ramp.sp, 20 and 39 us read the same).
+- pwm_comparator took 61 ns, because its first-stage node swung rail to rail. Smaller loads and a
+  3 uA tail bring it to 21 ns (benches/pwm_comparator.sp, tt).
+- The first EA clamp, a diode into a resistor, conducted at EA = 0.3 V and cut the gain of the
+  second stage. The clamp now works against a stiff follower node.
+- readout_buffer had 2.7 to 4.3 mV of DC error from Vds mismatch in its NMOS mirror and an NMOS pair
+  in triode at 1.2 V. Resizing brought it to 1.35 mV at tt and 1.96 mV at slow
+  (benches/buffer_dc.sp).
+
+## Half side
+
+- With its bulk on VO_CTL, the PMOS drop of the level shifter had a gain of 1.43 and 1.6 to 2.4 ns
+  of off-lag. Its bulk is now tied to its own source.
+- S_OFF came out as GP through inverter-chain parity. It is taken from the inverted GP.
+- The 0.2 ns window set pulse could not flip the NOR latch. Long-L inverters stretch it to 1 ns.
+- Every rppd length was half of what it should be (squares counted as l/(2w)), so each RC delay
+  was doubled and the windows lasted 82 ns. Lengths are now R / 256 ohm times w.
+- The on-sampler resumed tracking when GP rose and dumped its hold charge on the shared shifter
+  outputs during the off-sample, so the sampled sign was wrong. CLK_ON is gated by CLK_OFF.
+- Cutting off the amplifier cascodes outside the window collapsed the folding node and cost about
+  20 ns of dead time in each window. The output currents are now steered to the rails.
+- With AC low the comparator's common-gate node fell to ground and drew about 50 uA. An NMOS
+  clamp from VO_CTL holds it, and the comparator draws 25 uA.
+
+- edge_logic had 118 transistors and drew 30 uA, because 2.1 pF of RC capacitors were switched
+  every cycle. It was rewritten by hand with 100 fF timers into 270 kohm rppd, the S_ON timer shared
+  with the off-window, and no latches: 38 transistors and 8.9 uA at tt (a dev deck of edge_logic
+  loaded by the samplers, error amplifiers and comparator switches).
+- CLK_ON began to rise while the off-switch still conducted, so charge from the on-hold
+  capacitors reached the shifted AC node during the off-sample. A weak pull-up on CLK_ON lets
+  tracking resume about 3 ns after GP.
+- The GP-kick dummy on AC_OFF lowered the held AC by about 13 mV, which pushes the off-loop towards
+  an earlier turn-off, the wrong way. It was replaced by a 3.8 fF cap_cmim from WIN_OFF onto AC_OFF
+  that lifts the held AC by about 16 mV after the hold.
+- The error amplifier's 6u/4u folding sinks turned their threshold mismatch one for one into input
+  offset (about 4.5 mV sigma per path). Sinks of 12u/12u with matching reference and bias devices,
+  and a 4u/12u top mirror, give about 2 mV (samples with every other block's mismatch switched off).
+  Lengths of 24 um pushed the sinks out of saturation and cost 15 to 40 mV of systematic offset.
+- After each on-hold the error amplifier's input flips by about 230 mV. With its cascode bias diode
+  at 0.77 V the folding sinks fell into triode and the output slewed for more than the 40 ns window,
+  so an edge moved VC by about 10 mV instead of about 80 mV. The bias diode was made 40 um long,
+  which lifts that bias to about 1.2 V.
+
+## Integration
+
+- The first whole-circuit run started with V_O at 9 mV. Its operating point failed, ngspice fell
+  back to a transient operating point, and that ignores .ic. The bench now holds C_L at 1.8 V
+  through a switch that opens after 1 ns, and the operating point converges by gmin stepping.
+- The next run sat in 0X for 34 carrier cycles. At the operating point the controller's bridge
+  outputs read low, so the ramp rested at its clamp, P was high and the zvs latch set. It can clear
+  only on a CLK1 edge, and with the tank shorted at rest there was none. The controller now holds
+  RAMP_RST high while it is in reset, so the bridge rectifies until the count starts, and the bench
+  starts the zvs latch and the ramp empty.
+- The type-II network started at its table value, but EA fell to 3 mV within 50 ns, because the
+  operating point left the amplifier's second stage at 0.09 V. The bench now also starts that node
+  one follower drop above the EA it sets.
+- d_cosim maps the first node of a bridge list to the most significant bit of a vector port, so the
+  wrapper declares its vectors as [0:3] and [0:5] and each index is the list position.
