@@ -16,6 +16,7 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 .tran 0.5n {136/f0}
 .save v(vo) v(ac1) v(ac2) i(vin1) i(vin2) i(vload) i(vctl) i(vdvdd) i(vdrv)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gs) v(xdut.ramp_rst_l)
++ v(xdut.vc_on1) v(xdut.vc_off1) v(xdut.vc_on2) v(xdut.vc_off2) v(xdut.ea) v(xdut.ramp)
 
 * Whole-circuit runs use a looser relative tolerance than the block benches, for run time.
 .option reltol=2e-3
@@ -35,5 +36,11 @@ let gp1 = v(xdut.gp1)
 let gp2 = v(xdut.gp2)
 let gs = v(xdut.gs)
 let ramp_rst = v(xdut.ramp_rst_l)
-wrdata rectifier.txt vo ac1 ac2 iac1 iac2 iload gp1 gp2 gs ramp_rst ictl idvdd idrv
+let vc_on1 = v(xdut.vc_on1)
+let vc_off1 = v(xdut.vc_off1)
+let vc_on2 = v(xdut.vc_on2)
+let vc_off2 = v(xdut.vc_off2)
+let ea = v(xdut.ea)
+let ramp = v(xdut.ramp)
+wrdata rectifier.txt vo ac1 ac2 iac1 iac2 iload gp1 gp2 gs ramp_rst ictl idvdd idrv vc_on1 vc_off1 vc_on2 vc_off2 ea ramp
 .endc

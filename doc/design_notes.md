@@ -40,6 +40,20 @@ the block's own deck under benches/, run with `signoff sim` on the schematic at 
 - readout_buffer had 2.7 to 4.3 mV of DC error from Vds mismatch in its NMOS mirror and an NMOS pair
   in triode at 1.2 V. Resizing brought it to 1.35 mV at tt and 1.96 mV at slow
   (benches/buffer_dc.sp).
+- The mux kicked the 1 pF control capacitor by 13 mV, and the readout missed 5 mV. The buffer
+  input held 10.7 fF that did not follow its input (8.2 fC in a 10 um PMOS input whose well sat at
+  VO_CTL) and the mux output 2.3 fF. Small input devices with their wells tied to their sources and
+  0.3 um switches bring the buffer input to 1.1 to 1.6 fF and the kick to 2.8 to 3.3 mV
+  (benches/readout_mux.sp at tt, slow and fast).
+- Tying the wells to the sources put the buffer's NMOS input into triode at 1.2 V in (5.25 mV at
+  fast) and the PMOS input at 0.1 V (14.5 mV), because the input drains sat on the output-stage gate.
+  The pairs now work into diode loads and only mirrors drive that node.
+- At slow the buffer was 73 mV off 1.5 us after a rising step, because its 18 uA pull-up could not
+  carry 10 pF and the Miller capacitor and the stage's gate fell near VSS. A 26 uA pull-up, a
+  1.44 pF Miller capacitor and less degeneration fix it. The smaller capacitor left 62.8 degrees at
+  fast, and a 10 kohm nulling resistor restores 67.4 degrees.
+- The mux had 76 transistors, a NAND3 and two long delay inverters for each channel. Shared NOR
+  decode stacks with bridge devices bring it to 37, with break before make kept.
 
 ## Half side
 
