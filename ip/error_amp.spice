@@ -15,9 +15,9 @@ XCBN VBNC VSS cap_cmim w=16u l=16u $ 0.4 pF
 XCBP VBPC VO_CTL cap_cmim w=16u l=16u $ 0.4 pF
 
 * input pair
-XMT TAIL VBP VO_CTL VO_CTL sg13_hv_pmos w=4u l=4u $ 3 uA tail
-XM1 FOLDL INP TAIL VO_CTL sg13_hv_pmos w=16u l=3u ng=2 $ 48 um2 for about 1.4 mV sigma
-XM2 FOLDR INN TAIL VO_CTL sg13_hv_pmos w=16u l=3u ng=2 $ twin of XM1
+XMT TAIL VBP VO_CTL VO_CTL sg13_hv_pmos w=6u l=4u $ 3 uA tail
+XM1 FOLDL INP TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ 48 um2 for about 1.4 mV sigma
+XM2 FOLDR INN TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ twin of XM1
 
 * folding sinks
 XMFL FOLDL IB VSS VSS sg13_hv_nmos w=12u l=12u $ 3 uA, 144 um2, long for matching
@@ -29,8 +29,8 @@ XMNCR VC GNC FOLDR VSS sg13_hv_nmos w=4u l=4u $ twin of XMNCL
 XMPCL MIRROR VBPC TOPL TOPL sg13_hv_pmos w=4u l=1u $ own well, low drop at 1.5 uA
 XMPCR VC GPC TOPR TOPR sg13_hv_pmos w=4u l=1u $ twin of XMPCL
 * top mirror
-XMTL TOPL MIRROR VO_CTL VO_CTL sg13_hv_pmos w=12u l=4u $ 48 um2, long for matching
-XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=12u l=4u $ twin of XMTL
+XMTL TOPL MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=12u $ 48 um2, long for matching
+XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=12u $ twin of XMTL
 
 * window gating
 * Outside the window the output branch currents are steered to the rails instead of
@@ -41,11 +41,11 @@ XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
 XMNCD VO_CTL GNCD FOLDR VSS sg13_hv_nmos w=4u l=4u $ copy of XMNCR
 XMPCD VSS GPCD TOPR TOPR sg13_hv_pmos w=4u l=1u $ copy of XMPCR
 * cascode gate switches
-XSNP VBNC WINB GNC VO_CTL sg13_hv_pmos w=1u l=0.4u $ PMOS passes the high cascode bias in full
+XSNP VBNC WIN GNC VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
 XSNN GNC WINB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
 XSPP VBPC WIN GPC VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
 XSPN GPC WIN VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
-XDNP VBNC WIN GNCD VO_CTL sg13_hv_pmos w=1u l=0.4u $ copy of XSNP
+XDNP VBNC WINB GNCD VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
 XDNN GNCD WIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
 XDPP VBPC WINB GPCD VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
 XDPN GPCD WINB VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
