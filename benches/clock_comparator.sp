@@ -22,10 +22,9 @@ VCM cm 0 pwl(0 0 {tstart+tseg-100n} 0 {tstart+tseg} 0.3 {tstart+2*tseg-100n} 0.3
 + {tstart+5*tseg} 0 {tstart+5*tseg+5n} 0.4)
 
 * input pair
-* Up to tstart a 6 mV differential triangle at 0 V, slow enough that the trip points show offset
-* and hysteresis rather than delay. After it a 9 mV peak differential sine across MS in 0X. In
-* 1X each node follows a 3 V half sine, clamped at vdd + 0.3 V by its PMOS and pulled to -0.3 V
-* by its NMOS.
+* A 6 mV triangle at 0 V comes first, slow enough that the trip points show offset and hysteresis
+* rather than delay. Then MS carries a 9 mV peak sine in 0X. In 1X each node is a 3 V half sine,
+* clamped at vdd + 0.3 V by its PMOS and pulled to -0.3 V by its NMOS.
 .func triangle(t) {t < 4u ? -0.006 + 0.012*t/4u : 0.006 - 0.012*(t-4u)/4u}
 .func rectified(s) {s > 0 ? min(3*s, vdd + 0.3*s) : 0.3*s}
 VMODE full 0 pwl(0 0 {tstart+4*tseg-1p} 0 {tstart+4*tseg} 1 {tstart+5*tseg-1p} 1 {tstart+5*tseg} 0)
@@ -133,6 +132,8 @@ foreach name cm_0v0 cm_0v3 cm_0v6 cm_minus_0v3 full_1x after_1x_cm_0v4
     let cycle = cycle + 1
   end
   echo "{$name}_missed_edges = $&missed"
+
+  * A segment with a missed edge prints no delay, so its delay rows fail.
   if missed = 0
     echo "{$name}_delay_rise_ns = $&rise_delay"
     echo "{$name}_delay_fall_ns = $&fall_delay"

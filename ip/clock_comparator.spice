@@ -3,25 +3,27 @@
 
 * bias
 XM0 IB IB VSS VSS sg13_hv_nmos w=4u l=4u $ terminates the 1 uA bias
-XMT tail IB VSS VSS sg13_hv_nmos w=24u l=4u $ 3 uA tail
-XMS pb IB VSS VSS sg13_hv_nmos w=2u l=4u $ 0.5 uA for the floating diode
-XMPB pb pb VO_CTL VO_CTL sg13_hv_pmos w=2u l=4u $ 0.5 uA, long for mirror accuracy
-XMPF gate pb VO_CTL VO_CTL sg13_hv_pmos w=2u l=4u $ 0.5 uA, long for mirror accuracy
+XMT tail IB VSS VSS sg13_hv_nmos w=20u l=4u $ 5 uA tail
+XMS pb IB VSS VSS sg13_hv_nmos w=2u l=4u $ 0.5 uA
+XMPB pb pb VO_CTL VO_CTL sg13_hv_pmos w=2u l=4u $ 0.5 uA
+XMPF gate pb VO_CTL VO_CTL sg13_hv_pmos w=6u l=4u $ 1.5 uA into the gate diodes
 
-* input common mode and gate bias
-XRC1 AC1 cm VSS rppd w=0.5u l=195u $ 100 kohm
-XRC2 AC2 cm VSS rppd w=0.5u l=195u $ 100 kohm
-XMF gate gate cm VSS sg13_hv_nmos w=4u l=4u $ 0.5 uA diode on the input common mode
+* gate bias
+* The common gate sits one diode drop above the lower of AC1 and AC2, so the input pair keeps its
+* current at any common mode in 0X. The pair then shares a fixed total of seven times the diode
+* current, so it never saturates in 1X and recovers within a cycle when MS closes.
+XMF1 gate gate AC1 VSS sg13_hv_nmos w=4u l=4u $ 1/7 of the input pair
+XMF2 gate gate AC2 VSS sg13_hv_nmos w=4u l=4u $ 1/7 of the input pair
 
 * common-gate input stage
-XM1 d1 gate AC2 VSS sg13_hv_nmos w=28u l=4u $ 8 uA
-XM2 d2 gate AC1 VSS sg13_hv_nmos w=28u l=4u $ 8 uA
-XR1 VO_CTL d1 VSS rppd w=0.5u l=185u $ 95 kohm
-XR2 VO_CTL d2 VSS rppd w=0.5u l=185u $ 95 kohm
+XM1 d1 gate AC2 VSS sg13_hv_nmos w=28u l=4u $ 5.5 uA, 112 um2 for about 0.9 mV sigma
+XM2 d2 gate AC1 VSS sg13_hv_nmos w=28u l=4u $ 5.5 uA, 112 um2 for about 0.9 mV sigma
+XR1 VO_CTL d1 VSS rppd w=0.5u l=214u $ 110 kohm, 0.6 V drop
+XR2 VO_CTL d2 VSS rppd w=0.5u l=214u $ 110 kohm, 0.6 V drop
 
 * second stage
-XMA ma d2 tail VSS sg13_hv_nmos w=6u l=1u $ 6 um2
-XMB out2 d1 tail VSS sg13_hv_nmos w=6u l=1u $ 6 um2
+XMA ma d2 tail VSS sg13_hv_nmos w=6u l=1u $ 6 um2, small against the first-stage gain
+XMB out2 d1 tail VSS sg13_hv_nmos w=6u l=1u $ 6 um2, small against the first-stage gain
 XMLA ma ma VO_CTL VO_CTL sg13_hv_pmos w=4u l=2u $ mirror load
 XMLB out2 ma VO_CTL VO_CTL sg13_hv_pmos w=4u l=2u $ mirror load
 

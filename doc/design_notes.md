@@ -24,6 +24,17 @@ the block's own deck under benches/, run with `signoff sim` on the schematic at 
   seeds. A 6 um2 pair gives about 1.1 mV, so 3 sigma plus half the hysteresis is about 3.5 mV.
   Ten seeds is a thin estimate, and it was run outside the sign-off configuration.
 
+- In the first whole-circuit runs the rectifier entered 0X and never left it. In 0X the tank is
+  shorted, AC1 and AC2 float together at 0.1 to 0.4 V, and the clock comparator's common-gate pair,
+  biased at a fixed diode voltage above VSS, lost its current there. CLK1 stuck high, the mode
+  controller stopped counting, and no ramp reset came again. The common gates now sit one diode
+  drop above the lower of AC1 and AC2, and CLK1 toggles on every edge of a +-9 mV sine at common
+  modes from -0.3 to 0.6 V and in 1X at tt, slow and fast (benches/clock_comparator.sp). Hanging the
+  bias diode on a resistive midpoint of AC1 and AC2 first left the pair overdriven for three cycles
+  after 1X, and coupling capacitors on the gate pumped it down in 1X. Both were dropped.
+- The first edge after a step from 1X into 0X is still lost at tt and slow, because the gate node
+  takes about 80 ns to charge, so the controller's count can slip by one cycle at each 0X entry.
+
 ## Control and readout
 
 - The bias start-up device stayed on, and the reference ran at 1.8 uA, because the sense device
