@@ -10,7 +10,7 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 .ic v(xdut.vc_on1)=0 v(xdut.vc_off1)=0 v(xdut.vc_on2)=0 v(xdut.vc_off2)=0
 .ic v(xdut.xside1.ac_on)=0 v(xdut.xside1.vo_on)=0 v(xdut.xside1.ac_off)=0 v(xdut.xside1.vo_off)=0
 .ic v(xdut.xside2.ac_on)=0 v(xdut.xside2.vo_on)=0 v(xdut.xside2.ac_off)=0 v(xdut.xside2.vo_off)=0
-.ic v(xdut.xerror.nc1)={ea_start} v(xdut.xerror.fb)={ea_start} v(xdut.ea)={ea_start} v(xdut.xerror.v2)={ea_start+0.62}
+.ic v(xdut.xerror.nc1)={ea_start} v(xdut.xerror.fb)={ea_start} v(xdut.xerror.v2)={ea_start+0.62}
 .ic v(xdut.xzvs.q)=0 v(xdut.xzvs.q_b)=1.8 v(xdut.ramp)=0
 
 .tran 0.5n {136/f0}

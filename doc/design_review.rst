@@ -121,3 +121,42 @@ review of the plan added cases R1 to R5 at the end.
      - Path sigma at most 1.8 mV and systematic offset at most 1 mV, input devices of 50 to
        100 um2.
      - offset row, 20 fixed-seed samples at every corner
+   * - R1
+     - 500 ohm at 4.4 V. Each 1X burst lasts about 1.25 cycles and starts on the same phase, and
+       the windows stay shut for the first edges after 0X, so at least one side never corrects
+       and its 1 pF control capacitors drift on leakage.
+     - high
+     - Not fixed yet. A minimum 1X burst that opens every window on both sides, with pulse
+       skipping at light load, is the intended fix.
+     - listed in signoff/pending; the rectifier bench at 500 ohm saves the four control voltages
+   * - R2
+     - Start-up at the fast corner with the host's reference still down. STU rises near 1.0 V,
+       the divided V_O exceeds a VREF near 0 V, EA goes to its floor and MS shorts the tank, so V_O
+       falls back below the STU release and the cycle repeats.
+     - high
+     - Not built yet. 0X must be blocked until V_O passes about 1.6 V by a detector that needs no
+       VREF, and the recorded start-up must derive VREF and DVDD from V_O.
+     - listed in signoff/pending with the recorded start-up from zero
+   * - R3
+     - PCE at 500 ohm. C_L gives up 1.8 nJ for every millivolt that V_O falls, against 31 nJ of
+       load energy in the window, so a small sag reads as several points of efficiency.
+     - medium
+     - The measurement takes the energy into R_L and C_L together, through one ammeter, over
+       whole PWM periods.
+     - rectifier pce_pct; tests/test_measure.py checks charge taken from C_L
+   * - R4
+     - Off edge. The off-loop settles where the sample taken about 2 ns after GP reads zero, so
+       AC crosses V_O about 2 ns after GP and the residual is about -2 ns before any offset.
+     - high
+     - A 3.8 fF cap_cmim from WIN_OFF onto the held AC node lifts it by about 16 mV after the
+       hold, so a turn-off on time samples as zero; it does not show in the DC offset bench because
+       the samplers track there.
+     - rectifier delay_off_ns; benches/halfside_tran.sp
+   * - R5
+     - Readout. If the mux kicks C_C by 10 mV and the readout is compared with the kicked
+       voltage, a 12 mV error from the held value reads as 2 mV.
+     - medium
+     - The readout is compared with each control voltage as FREEZE rises, before any step. The
+       mux breaks before it makes, and its kick on 1 pF is 2.8 to 3.3 mV.
+     - testmode readout_error_mv; benches/readout_mux.sp; tests/test_measure.py checks the
+       reference is taken before the kick

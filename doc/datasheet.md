@@ -1,0 +1,70 @@
+# tiarect datasheet
+
+tiarect turns the 6.78 MHz voltage of a parallel-resonant receive coil into a regulated 1.8 V
+supply in one stage. In 1X the bridge rectifies: MN1 and MN2 are switched by the opposite AC node,
+and MP1 and MP2 are switched by comparators that compare each AC node with V_O. In 0X the shunt MS
+shorts AC1 to AC2 and C_L carries the load. A PWM loop at one sixteenth of the carrier sets the share
+of 1X, so V_O is held without a regulator behind the rectifier.
+
+We correct the comparators' delays in voltage mode. Each comparator trips early by an offset that
+PMOS devices working as resistors set in its input branches. A sampler holds the level-shifted AC
+node and V_O at each switching edge, and a windowed error amplifier moves the control voltage of
+that edge (VC_ON or VC_OFF) by a fixed step. A late turn-on leaves AC above V_O at the on-sample and
+raises VC_ON, and a late turn-off leaves AC below V_O at the off-sample and raises VC_OFF. VC_OFF
+also drives a coarse on-offset device, 50 to 100 times the off device, so the on-loop can recover
+from a large turn-on error.
+
+## Ports
+
+| port | kind | description |
+|---|---|---|
+| AC1, AC2 | power | receive tank terminals |
+| VO | power | rectified output, 1.8 V into C_L = 1 uF and R_L = 50 to 500 ohm |
+| VO_DRV | power | supply of the PMOS gate drivers, joined to VO outside the macro |
+| VO_CTL | power | supply of every control block, joined to VO outside the macro |
+| VSS | ground | |
+| DVDD | supply | 1.2 V logic supply of the host (1.08 to 1.32 V) |
+| RST_N | input | host reset of the mode controller, DVDD level |
+| VREF | input | 1.2 V reference from the host's bandgap |
+| TEST | input | production test mode, DVDD level |
+| READ_OUT | output | readout of the control voltages, into 10 pF and 1 Mohm |
+
+## Operation
+
+At power-up the PMOS gates are tied to V_O and the bridge rectifies passively through the PMOS
+body diodes. The start-up detector raises STU when V_O passes 1.14 to 1.29 V (benches/startup.sp,
+schematic, slow 1.285 V, typical 1.209 V, fast 1.135 V), and holds it until V_O falls below about
+0.8 V. STU enables the gate drivers, the comparators and the 0X latch, and, synchronised, releases the
+mode controller's reset together with RST_N. While the controller is in reset it holds the ramp
+reset, so the bridge rectifies until its count starts.
+
+The mode controller counts CLK1, the sign of AC1 minus AC2. Every sixteenth cycle it resets the ramp,
+a 1 uA current into 4.1 pF. The PWM comparator raises P when the ramp passes EA, the output of the
+two-stage error amplifier that compares the divided V_O with VREF through a type-II network. The
+zvs_driver latch then sets GS at the next instant when AC1 and AC2 are both low (below about 0.67 V)
+and clears it on the first CLK1 edge after P falls, which is a zero crossing of the current in MS.
+GS also disables both comparators, and the error-amplifier windows stay shut for about 1.3 cycles
+after a release.
+
+### Test mode
+
+When TEST rises, the controller forces 1X for 100 carrier cycles so that the delay loops settle,
+then raises FREEZE, which holds the samplers and shuts the windows, and hands 1X back to the PWM
+loop. It then steps the readout mux through VC_ON1, VC_OFF1, VC_ON2 and VC_OFF2, 16 carrier cycles
+(2.36 us) each, and holds the last until TEST falls. A tester reads READ_OUT 2 us after each step,
+with 50 ohm on V_O.
+
+| SEL1 SEL0 | channel |
+|---|---|
+| 00 | VC_ON1 |
+| 01 | VC_OFF1 |
+| 10 | VC_ON2 |
+| 11 | VC_OFF2 |
+
+## Results
+
+RESULTS_TABLE
+
+## Main curves
+
+PLOTS
