@@ -6,7 +6,11 @@ testmode: whole tiarect circuit reading out its delay-compensation state, 170 ca
 xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 
 * start state: hold and control capacitors empty, type-II network at the typical duty of the load
-.param ea_start={rload < 100 ? 0.35 : rload < 300 ? 0.12 : 0.06}
+* EA at the start, by load and by transmit drive (3.6 V slow, 4.0 V typical, 4.4 V fast), read off
+* earlier whole-circuit runs; the loop's crossover near 20 kHz cannot find it within the run
+.param ea_50={vs < 3.8 ? 0.48 : vs < 4.2 ? 0.37 : 0.52}
+.param ea_500={vs < 3.8 ? 0.04 : vs < 4.2 ? 0.035 : 0.11}
+.param ea_start={rload < 100 ? ea_50 : rload < 300 ? 0.12 : ea_500}
 .ic v(xdut.vc_on1)=0 v(xdut.vc_off1)=0 v(xdut.vc_on2)=0 v(xdut.vc_off2)=0
 .ic v(xdut.xside1.ac_on)=0 v(xdut.xside1.vo_on)=0 v(xdut.xside1.ac_off)=0 v(xdut.xside1.vo_off)=0
 .ic v(xdut.xside2.ac_on)=0 v(xdut.xside2.vo_on)=0 v(xdut.xside2.ac_off)=0 v(xdut.xside2.vo_off)=0

@@ -115,3 +115,30 @@ the block's own deck under benches/, run with `signoff sim` on the schematic at 
   one follower drop above the EA it sets.
 - d_cosim maps the first node of a bridge list to the most significant bit of a vector port, so the
   wrapper declares its vectors as [0:3] and [0:5] and each index is the list position.
+
+## Attempts at the residual delay rows
+
+The delay rows are judged on the whole circuit at 50 ohm. The half side was worked in its own
+closed-loop bench first (benches/halfside_tran.sp: one half bridge with the real power stage and
+gate driver, a sinusoidal tank current, 70 cycles at tt, schematic), and these are its figures.
+
+| attempt | change | delay_on_ns | delay_off_ns | loop settling |
+|---|---|---|---|---|
+| 1 | first cut, off-sample 2.5 ns after GP, dummy on AC_OFF | +1.12 | -3.63 | on 55 edges |
+| 2 | edge logic rewritten (38 devices), off-sample at 2.0 ns, 3.8 fF kick on AC_OFF in place of the dummy | +1.45 | +3.80 | off still rising at 70 cycles |
+| 3 | long cascode bias diode in the error amplifier (the committed half side) | +2.28 | +2.46 | on stuck at 0.23 V, off 55 edges |
+| 4 | error amplifier with a 1 uA tail, pair wells on VO_CTL, make-before-break window gating, a matched clamp on both shifter outputs, kick removed | +0.69 | +4.03 | on 32 edges, off still rising |
+
+Attempt 3 showed why the on-loop did not move. Between edges the on-sampler tracks the shifted AC
+node down to 0 V, so the amplifier's input tail (which also carries the pair's well) must slew
+about 0.5 V and is still moving through the 40 ns window, its top mirror is off when the window
+opens, and an NMOS switch cannot pass the 1.19 V cascode bias. Attempt 4 fixed those, and the
+on-loop settles at +0.69 ns. It also found that break-before-make switching of the output cascodes
+dumped charge into C_C at every window (+3.65 mV at zero error), which drove both control voltages
+to the rail, and that a clamp on both shifter outputs keeps the sampler from following AC to 0 V.
+Its off-loop gains only 5 to 10 mV an edge and was still 4 ns late and rising after 70 cycles, and
+an earlier run showed the comparator chattering during conduction once VC_OFF passed about 1.2 V,
+with no guard against it yet. Attempt 4 is therefore kept aside and the whole circuit runs the
+half side of attempt 3. The next step is more off-loop gain (a larger off-amplifier tail or a later
+sample) with an upper limit on VC_OFF, and the off-edge lag that the clamp added (0.31 to 1.01 ns
+in benches/tracking.sp) must be understood first.
