@@ -1,8 +1,8 @@
 startup threshold on a slow V_O ramp
 .include ../ip/startup.spice
 
-* supply ramp, 0 to 2 V and back
-VRAMP vsrc 0 pwl(0 0 1m 2.0 1.2m 2.0 2.2m 0)
+* supply ramp, 0 to the corner supply and back
+VRAMP vsrc 0 pwl(0 0 1m {vdd} 1.2m {vdd} 2.2m 0)
 RSRC vsrc vo 10
 
 XDUT stu vo 0 startup

@@ -14,6 +14,15 @@ from measure.waveforms import CYCLE_S, read_table  # noqa: E402
 COLUMNS = rectifier.COLUMNS + ("vc_on1", "vc_off1", "vc_on2", "vc_off2", "ea", "ramp")
 
 
+def finish(figure, axis, xlabel, ylabel, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def switching(wave, path, first_cycle=110, cycles=2):
     time = wave["time"]
     inside = (time >= first_cycle * CYCLE_S) & (time <= (first_cycle + cycles) * CYCLE_S)
@@ -40,12 +49,7 @@ def control_voltages(wave, path):
     figure, axis = plt.subplots(figsize=(6.4, 3.0))
     for name in ("vc_on1", "vc_off1", "vc_on2", "vc_off2"):
         axis.plot(time, wave[name], label=name.upper())
-    axis.set_xlabel("carrier cycle")
-    axis.set_ylabel("V")
-    axis.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, "carrier cycle", "V", path)
 
 
 def regulation(waves, path):
@@ -53,12 +57,7 @@ def regulation(waves, path):
     for label, wave in waves:
         axis.plot(wave["time"] / CYCLE_S, wave["vo"], label=label)
     axis.axhspan(1.746, 1.854, color="0.9")
-    axis.set_xlabel("carrier cycle")
-    axis.set_ylabel("V_O (V)")
-    axis.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, "carrier cycle", "V_O (V)", path)
 
 
 def main(arguments):
