@@ -35,7 +35,34 @@ holds the Python that reads the whole-circuit waveforms and prints the figures.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `.ci/run` on a clean clone of commit fa71419 (`signoff run
+signoff/tiarect.toml`, every block simulated from its schematic with the kit's junction areas and
+estimated wire loads). Whole-circuit figures come from the rectifier bench (136 carrier cycles) and
+the testmode bench (170 cycles) on the bench link described in doc/datasheet.md. The verdict is
+SIGNOFF OPEN: every miss below stands in signoff/pending with its reason.
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| V_O with ripple, 50 and 500 ohm | 1.746 to 1.854 V | 1.769 to 1.808 V | 1.806 to 1.815 V at 500 ohm; 50 ohm did not finish | 1.780 to 1.814 V | open (slow run time) |
+| mean V_O, 50 and 500 ohm | 1.746 to 1.854 V | 1.785, 1.803 V | 1.811 V at 500 ohm | 1.798, 1.808 V | typical met; every corner open |
+| PCE at 500 ohm | at least 72 % | 77.2 % | 74.7 % | 69.2 % | missed at fast |
+| PCE at 50 ohm (stretch) | at least 88 % | 92.6 % | | | met |
+| residual on-delay, 50 ohm | within 2 ns | +2.22 to +2.36 ns | did not finish | +2.02 to +2.20 ns | missed |
+| residual off-delay, 50 ohm | within 2 ns | -2.29 to +0.86 ns | did not finish | -0.86 to -0.48 ns | missed at typical |
+| sampler and amplifier offset, 20 samples | within 8 mV | -21.4 to +18.3 mV | -20.0 to +15.7 mV | -22.5 to +20.5 mV | missed |
+| readout error after each step | within 5 mV | -27.0 mV (VC_OFF1), others within 1.7 mV | did not finish | -32.3 mV (VC_OFF1) | missed |
+| pwm_ea phase margin in its network | at least 60 deg | 75.5 deg | 75.0 deg | 76.4 deg | met |
+| readout buffer phase margin | at least 60 deg | 70.5 deg | 73.2 deg | 67.4 deg | met |
+| control current | at most 500 uA | 211 uA (50 ohm), 184 uA (500 ohm) | | | met |
+| bias start-up | at most 15 us | 6.5 us | 7.1 us | 5.9 us | met |
+| start-up threshold | 1.0 to 1.4 V | 1.208 V | 1.285 V | 1.136 V | met (signoff sim, startup bench) |
+| PWM loop phase margin, model PCE | | | | | model not built yet |
+| logic bench, reset test, flow | | | | | not built yet |
+
+The start-up threshold row failed in that run because its deck did not yet follow the corner's
+supply. The deck was changed and its figures above come from `signoff sim signoff/tiarect.toml
+startup --corner tt,slow,fast` on the schematic. Slow-corner whole-circuit runs take about an
+hour, so the CI configuration stops them at its time limit and lists the rows that need them.
 
 ## Set-up and commands
 

@@ -63,8 +63,58 @@ with 50 ohm on V_O.
 
 ## Results
 
-RESULTS_TABLE
+Whole-circuit figures are from `.ci/run` on a clean clone of commit fa71419, schematic, at the
+typical corner (tt, 37 C, 4.0 V drive) unless a corner is named. README.md holds the full table
+against the specification.
+
+| figure | 50 ohm | 500 ohm |
+|---|---|---|
+| V_O, min to max over cycles 104 to 135 | 1.769 to 1.797 V | 1.799 to 1.808 V |
+| PCE over two PWM periods | 92.6 % | 77.2 % (69.2 % at fast) |
+| VCR | 74.7 % | 74.7 % |
+| control current (VO_CTL and DVDD) | 211 uA | 184 uA |
+| PMOS gate drive current | 590 uA | 69 uA |
+| GS rising edges per PWM period | 1 | 1 |
+| residual on-delay, cycles 100 to 115 | +2.22 to +2.36 ns | |
+| residual off-delay, cycles 100 to 115 | -2.29 to +0.86 ns | |
+
+Block figures come from each block's own bench, run with `signoff sim` on the schematic.
+
+| block | figure | tt | slow | fast |
+|---|---|---|---|---|
+| power_stage | R_on of MN, MP, MS at V_GS = 1.75 V | | 0.266, 0.563, 0.104 ohm | |
+| gate_driver | GP fall and rise into MP | 1.11, 1.19 ns | 1.10, 1.17 ns | 1.13, 1.20 ns |
+| clock_comparator | delay on a +-9 mV sine in 0X, worst | 22.6 ns | 22.1 ns | 23.5 ns |
+| startup | V_O at which STU rises | 1.208 V | 1.285 V | 1.136 V |
+| bias | start-up after a 10 us ramp | 6.5 us | 7.1 us | 5.9 us |
+| pwm_ea | phase margin in its network | 75.5 deg | 75.0 deg | 76.4 deg |
+| readout_buffer | phase margin with mux, 10 pF and 1 Mohm | 70.5 deg | 73.2 deg | 67.4 deg |
+| readout_mux | kick on a 1 pF control capacitor | 2.96 mV | 2.84 mV | 3.26 mV |
+
+## Bench link
+
+The benches drive the receiver as the specification describes. A sinusoidal source of amplitude
+vs (3.6 V slow, 4.0 V typical, 4.4 V fast) with 1 ohm of source resistance drives a series-tuned
+5 uH transmit coil. It couples with k = 0.2 into a parallel-tuned 2 uH receive coil, and both coils
+have Q = 30. C_L is 1 uF. V_O starts at 1.8 V through a precharge switch that opens after 1 ns,
+and every hold and control-voltage capacitor starts empty. The type-II network starts at the EA
+that gives the duty of the load at that drive, from a table in each deck, because the loop's
+crossover near 20 kHz cannot find it within a run of 20 us. RST_N is held low for two carrier
+cycles, and VREF is 1.2 V through 1 kohm.
 
 ## Main curves
 
-PLOTS
+![V_O at 50 and 500 ohm](img/regulation.png)
+
+V_O over the rectifier run at 50 and 500 ohm (typical corner, schematic, the run named above).
+The grey band is the specification's window.
+
+![switching at 50 ohm](img/switching_50ohm.png)
+
+Two carrier cycles at 50 ohm from cycle 110. The short spikes of AC1 and AC2 above V_O at each
+turn-on are the residual on-delay, in which the body diode conducts.
+
+![control voltages at 50 ohm](img/control_voltages_50ohm.png)
+
+The four control voltages from empty capacitors at 50 ohm. The plots are made by
+`python3 -m measure.plots RUN_50 RUN_500 doc/img` (or `make plots` after `make sim`).

@@ -113,6 +113,22 @@ the block's own deck under benches/, run with `signoff sim` on the schematic at 
 - The type-II network started at its table value, but EA fell to 3 mV within 50 ns, because the
   operating point left the amplifier's second stage at 0.09 V. The bench now also starts that node
   one follower drop above the EA it sets.
+- At 500 ohm the first timepoint failed with 'timestep too small', at tt and slow. The bench set both
+  EA and the second-stage node of pwm_ea, and at the light-load EA of 0.06 V the two disagree with
+  the follower between them. The bench now sets only the network's charge and the second-stage
+  node, and EA follows.
+- With the type-II network started at one value for every corner, V_O at 50 ohm and the fast
+  corner sagged to 1.72 V, because the steeper ramp at fast needs a higher EA for the same duty and
+  the loop moves EA by only about 0.13 V in a run. The start table is now by load and by drive,
+  read off those runs (0.48, 0.37 and 0.52 V at 50 ohm; 0.04, 0.035 and 0.11 V at 500 ohm, for slow,
+  typical and fast).
+- In the testmode run the readout of VC_OFF1 came out 27 mV low at tt. VC_OFF1 fell by 37 mV between
+  FREEZE and its mux step while it was held, and VC_OFF nodes ripple by 20 to 40 mV at each AC edge,
+  because the comparator's off-offset devices (10u x 0.4u PMOS gated by VC_OFF) couple AC onto the
+  1 pF control capacitor. The readout row stays open until the control voltage is isolated from
+  those gates.
+- The mux step after FREEZE came 18 cycles later instead of 16, because the clock comparator loses
+  the first CLK1 edge after each entry into 0X and the controller's count slips.
 - d_cosim maps the first node of a bridge list to the most significant bit of a vector port, so the
   wrapper declares its vectors as [0:3] and [0:5] and each index is the list position.
 
@@ -142,3 +158,26 @@ with no guard against it yet. Attempt 4 is therefore kept aside and the whole ci
 half side of attempt 3. The next step is more off-loop gain (a larger off-amplifier tail or a later
 sample) with an upper limit on VC_OFF, and the off-edge lag that the clamp added (0.31 to 1.01 ns
 in benches/tracking.sp) must be understood first.
+
+## Run time of the whole circuit
+
+The whole circuit holds about 560 sg13_hv transistors, 45 rppd and 35 cap_cmim, with the mode
+controller in Icarus through d_cosim. XSPICE forces trtol to 1 when a deck has any A device, which
+more than doubled the steps, so the whole-circuit decks set xtrtol to 7. A maximum step of 0.5 ns
+is needed, because 1 ns and 2 ns steps ended in 'timestep too small' at the first GP edges, and
+KLU failed the operating point. The whole-circuit decks use reltol = 2e-3 against 1e-4 in the
+block benches. In an 8-cycle run at tt this cut the timepoints of a 1X cycle from 680 to 490,
+with V_O and the control voltages within 3 mV of the tighter run.
+
+The first timed run (8 cycles at tt and 50 ohm, reltol 1e-3, with the first-cut edge logic and
+mux, about 790 transistors) took 232 s for 6730 timepoints, or 34 ms a timepoint, of which 25 ms was
+device evaluation. Slimming the edge logic from 118 to 38 transistors and the mux from 76 to 37
+brought the circuit to its present size.
+
+In `.ci/run` (commit fa71419, all nine whole-circuit runs at once on eight cores) the rectifier at
+tt took 35 minutes at 50 ohm (56008 timepoints, 412 a carrier cycle) and 21 minutes at 500 ohm;
+fast took 34 and 20 minutes; testmode took 43 minutes at tt and fast. At the slow corner the
+rectifier at 500 ohm took 59 minutes and the run at 50 ohm and testmode did not finish within
+60 minutes, so the rectifier bench is bounded at 50 minutes and the rows that need those runs stay
+open. The cause of the slow corner's run time is not found yet. That CI run took 62 minutes in all,
+against the 30 minutes aimed at.
