@@ -38,8 +38,10 @@ holds the Python that reads the whole-circuit waveforms and prints the figures.
 The figures below come from `.ci/run` on a clean clone of commit fa71419 (`signoff run
 signoff/tiarect.toml`, every block simulated from its schematic with the kit's junction areas and
 estimated wire loads). Whole-circuit figures come from the rectifier bench (136 carrier cycles) and
-the testmode bench (170 cycles) on the bench link described in doc/datasheet.md. The verdict is
-SIGNOFF OPEN: every miss below stands in signoff/pending with its reason.
+the testmode bench (170 cycles) on the bench link described in doc/datasheet.md. That run ended
+SIGNOFF FAIL because signoff/pending was still empty. Every miss below now stands in signoff/pending
+with its reason, which should turn the verdict into SIGNOFF OPEN; the clean-clone run of the
+commits that did so had not finished when this table was written.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
