@@ -178,6 +178,8 @@ In `.ci/run` (commit fa71419, all nine whole-circuit runs at once on eight cores
 tt took 35 minutes at 50 ohm (56008 timepoints, 412 a carrier cycle) and 21 minutes at 500 ohm;
 fast took 34 and 20 minutes; testmode took 43 minutes at tt and fast. At the slow corner the
 rectifier at 500 ohm took 59 minutes and the run at 50 ohm and testmode did not finish within
-60 minutes, so the rectifier and testmode benches are bounded at 50 minutes and the rows that need those runs stay
+60 minutes, so the rectifier bench keeps a 60-minute bound and testmode a 50-minute one, and the rows that need those runs stay
 open. The cause of the slow corner's run time is not found yet. That CI run took 62 minutes in all,
-against the 30 minutes aimed at.
+against the 30 minutes aimed at. A later clean-clone run of the same decks ran about 40 % slower
+(the fast rectifier at 500 ohm took 27.5 minutes against 20), which would have put the typical run
+at 50 ohm near 49 minutes, so the rectifier's bound was kept at 60 minutes.
