@@ -21,6 +21,7 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 .save v(vo) v(ac1) v(ac2) i(vin1) i(vin2) i(vload) i(vctl) i(vdvdd) i(vdrv)
 + v(xdut.gp1) v(xdut.gp2) v(xdut.gs) v(xdut.ramp_rst_l)
 + v(xdut.vc_on1) v(xdut.vc_off1) v(xdut.vc_on2) v(xdut.vc_off2) v(xdut.ea) v(xdut.ramp)
++ v(xdut.xside1.win_on) v(xdut.xside1.win_off) v(xdut.xside2.win_on) v(xdut.xside2.win_off)
 
 * Whole-circuit runs use a looser relative tolerance than the block benches, for run time.
 .option reltol=2e-3
@@ -46,5 +47,9 @@ let vc_on2 = v(xdut.vc_on2)
 let vc_off2 = v(xdut.vc_off2)
 let ea = v(xdut.ea)
 let ramp = v(xdut.ramp)
-wrdata rectifier.txt vo ac1 ac2 iac1 iac2 iload gp1 gp2 gs ramp_rst ictl idvdd idrv vc_on1 vc_off1 vc_on2 vc_off2 ea ramp
+let win_on1 = v(xdut.xside1.win_on)
+let win_off1 = v(xdut.xside1.win_off)
+let win_on2 = v(xdut.xside2.win_on)
+let win_off2 = v(xdut.xside2.win_off)
+wrdata rectifier.txt vo ac1 ac2 iac1 iac2 iload gp1 gp2 gs ramp_rst ictl idvdd idrv vc_on1 vc_off1 vc_on2 vc_off2 ea ramp win_on1 win_off1 win_on2 win_off2
 .endc

@@ -6,28 +6,67 @@ import numpy as np
 
 from measure.waveforms import CYCLE_S, MeasurementError, crossings, crossings_of, integral, read_table
 
-COLUMNS = ("vo", "ac1", "ac2", "iac1", "iac2", "iload", "gp1", "gp2", "gs", "ramp_rst", "ictl", "idvdd", "idrv")
-RIPPLE_CYCLES = (104, 136)
+COLUMNS = ("vo", "ac1", "ac2", "iac1", "iac2", "iload", "gp1", "gp2", "gs", "ramp_rst", "ictl", "idvdd", "idrv",
+           "win_on1", "win_off1", "win_on2", "win_off2")
+RUN_CYCLES = 136
+CLOSING_CYCLES = 32
 DELAY_CYCLES = (100, 116)
 MATCH_S = 30e-9
+REARM_V = 0.02
 
 
-def pwm_window(wave, periods=2):
-    """Start and end of the last whole PWM periods of the run, bounded by RAMP_RST rising edges."""
-    reset = wave["ramp_rst"]
-    edges = crossings(wave["time"], reset, 0.5 * np.max(reset), +1)
-    if len(edges) < periods + 1:
-        raise MeasurementError(f"{len(edges)} RAMP_RST edges, fewer than the {periods + 1} that bound {periods} periods")
-    return edges[-periods - 1], edges[-1], edges
+def logic_high(wave, name):
+    """Samples at which a VO_CTL-level signal is above half of V_O."""
+    return wave[name] > 0.5 * wave["vo"]
+
+
+def closing_window(wave):
+    """The last 32 carrier cycles of a run of at least 136, where ripple is read."""
+    time = wave["time"]
+    if time[-1] < RUN_CYCLES * CYCLE_S * 0.999:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e6:.3f} us, before cycle {RUN_CYCLES}")
+    return time[-1] - CLOSING_CYCLES * CYCLE_S, time[-1]
 
 
 def ripple(wave):
-    time, vo = wave["time"], wave["vo"]
-    start, stop = (cycle * CYCLE_S for cycle in RIPPLE_CYCLES)
-    if time[-1] < stop * 0.999:
-        raise MeasurementError(f"the run ends at {time[-1] * 1e6:.3f} us, before cycle {RIPPLE_CYCLES[1]}")
-    inside = (time >= start) & (time <= stop)
-    return float(np.min(vo[inside])), float(np.max(vo[inside]))
+    start, stop = closing_window(wave)
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    return float(np.min(wave["vo"][inside])), float(np.max(wave["vo"][inside]))
+
+
+def skipped(wave, start, stop):
+    """A PWM period is skipped when GS stays high through the whole of it."""
+    inside = (wave["time"] >= start) & (wave["time"] < stop)
+    return bool(np.all(logic_high(wave, "gs")[inside]))
+
+
+def burst_starts(wave, edges):
+    """The first fall of GS (0X to 1X) in each PWM period that has one."""
+    falls = crossings_of(wave["time"], wave["gs"], 0.5 * wave["vo"], -1)
+    found = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls >= start) & (falls < stop)]
+        if len(inside):
+            found.append(inside[0])
+    return np.array(found)
+
+
+def pwm_window(wave):
+    """Start and end of the measuring window, and the bounds of its intervals.
+
+    With no skipped period among the last two, the window is those two whole PWM periods, bounded by
+    RAMP_RST rising edges. Where periods are skipped, two periods may hold zero, one or two bursts, so
+    the window runs instead from one burst start to the second burst start after it.
+    """
+    edges = crossings(wave["time"], wave["ramp_rst"], 0.5 * np.max(wave["ramp_rst"]), +1)
+    if len(edges) < 3:
+        raise MeasurementError(f"{len(edges)} RAMP_RST edges, fewer than the 3 that bound 2 periods")
+    bounds = edges
+    if any(skipped(wave, start, stop) for start, stop in zip(edges[-3:-1], edges[-2:])):
+        bounds = burst_starts(wave, edges)
+        if len(bounds) < 3:
+            raise MeasurementError(f"{len(bounds)} burst starts, fewer than the 3 that bound 2 burst intervals")
+    return bounds[-3], bounds[-1], bounds
 
 
 def efficiency(wave, start, stop):
@@ -47,62 +86,97 @@ def mean(wave, name, start, stop):
 def conversion_ratio(wave, start, stop):
     """VCR in percent: mean V_O over the peak of AC1 minus AC2 while the bridge rectifies (GS low)."""
     time = wave["time"]
-    inside = (time >= start) & (time <= stop) & (wave["gs"] < 0.5 * np.max(wave["vo"]))
+    inside = (time >= start) & (time <= stop) & ~logic_high(wave, "gs")
     if not np.any(inside):
         raise MeasurementError("no 1X sample in the window")
     peak = np.max(np.abs(wave["ac1"] - wave["ac2"])[inside])
     return 100.0 * mean(wave, "vo", start, stop) / peak
 
 
-def edge_delays(time, gate, node, vo, start, stop, turn_on):
-    """Residual delay of each gate edge in [start, stop): t(GP crosses V_O/2) less t(AC crosses V_O).
+def node_crossings(time, difference, direction):
+    """Crossings of zero by AC less V_O, each counted once the node has been REARM_V on the other side.
 
-    A turn-on is GP falling with AC rising; a turn-off is GP rising with AC falling. An edge with no AC
-    crossing within MATCH_S is a runt and gives nan, so that the figure fails rather than drops out.
+    The rearm keeps a node that dithers about V_O during a slow edge from counting one edge twice.
     """
-    direction = -1 if turn_on else +1
-    gate_edges = crossings_of(time, gate, 0.5 * vo, direction)
-    node_edges = crossings_of(time, node, vo, -direction)
-    found = []
-    for edge in gate_edges[(gate_edges >= start) & (gate_edges < stop)]:
-        if len(node_edges) == 0:
-            found.append(float("nan"))
-            continue
-        nearest = node_edges[np.argmin(np.abs(node_edges - edge))]
-        found.append((edge - nearest) * 1e9 if abs(edge - nearest) <= MATCH_S else float("nan"))
+    candidates = crossings(time, difference, 0.0, direction)
+    armed_at = time[difference * direction < -REARM_V]
+    found, last = [], -np.inf
+    for when in candidates:
+        position = np.searchsorted(armed_at, last, side="right")
+        if position < len(armed_at) and armed_at[position] < when:
+            found.append(when)
+            last = when
+    return np.array(found)
+
+
+def edge_delays(wave, side, turn_on):
+    """Residual delays in cycles 100 to 116 for one side and one edge, in ns, positive late.
+
+    A delay is t(GP crosses V_O/2) less t(AC crosses V_O in the same sense: rising for a turn-on, falling
+    for a turn-off). Every AC crossing with GS low needs its GP edge within MATCH_S, and every GP edge
+    needs its AC crossing; either one alone gives nan, so a stuck gate or a runt fails the figure.
+    """
+    time, vo = wave["time"], wave["vo"]
+    start, stop = (cycle * CYCLE_S for cycle in DELAY_CYCLES)
+    direction = +1 if turn_on else -1
+    node = node_crossings(time, wave[f"ac{side}"] - vo, direction)
+    gate = crossings_of(time, wave[f"gp{side}"], 0.5 * vo, -direction)
+    measured = node[(node >= start) & (node < stop)]
+    measured = measured[np.interp(measured, time, wave["gs"]) < 0.5 * np.interp(measured, time, vo)]
+    found = [nearest_gap(gate, when) for when in measured]
+    found += [float("nan") for when in gate[(gate >= start) & (gate < stop)] if np.isnan(nearest_gap(node, when))]
     return found
 
 
+def nearest_gap(events, when):
+    """Time from when to the nearest of events in ns, or nan if none lies within MATCH_S."""
+    if len(events) == 0:
+        return float("nan")
+    gap = events[np.argmin(np.abs(events - when))] - when
+    return gap * 1e9 if abs(gap) <= MATCH_S else float("nan")
+
+
 def delays(wave):
-    time, vo = wave["time"], wave["vo"]
-    start, stop = (cycle * CYCLE_S for cycle in DELAY_CYCLES)
     on, off = [], []
-    for gate, node in (("gp1", "ac1"), ("gp2", "ac2")):
-        on += edge_delays(time, wave[gate], wave[node], vo, start, stop, turn_on=True)
-        off += edge_delays(time, wave[gate], wave[node], vo, start, stop, turn_on=False)
+    for side in (1, 2):
+        on += edge_delays(wave, side, turn_on=True)
+        off += edge_delays(wave, side, turn_on=False)
     return on, off
 
 
-def gs_sets(wave, edges):
-    """The most GS rising edges in any whole PWM period: one means no chatter."""
-    sets = crossings(wave["time"], wave["gs"], 0.5 * np.max(wave["vo"]), +1)
-    counts = [int(np.sum((sets >= a) & (sets < b))) for a, b in zip(edges[:-1], edges[1:])]
-    return max(counts) if counts else 0
+def gs_sets(wave, bounds):
+    """The most GS rising edges in any interval of the window: one means no chatter."""
+    sets = crossings_of(wave["time"], wave["gs"], 0.5 * wave["vo"], +1)
+    counts = [int(np.sum((sets >= a) & (sets < b))) for a, b in zip(bounds[:-1], bounds[1:])]
+    return max(counts)
+
+
+def window_openings(wave, start, stop):
+    """Openings of each error-amplifier window in the measuring window: on1, off1, on2, off2."""
+    found = []
+    for name in ("win_on1", "win_off1", "win_on2", "win_off2"):
+        rises = crossings_of(wave["time"], wave[name], 0.5 * wave["vo"], +1)
+        found.append(int(np.sum((rises >= start) & (rises < stop))))
+    return found
 
 
 def figures(wave):
     """(name, value) pairs in print order; a name may repeat, as every value is judged."""
     low, high = ripple(wave)
-    start, stop, edges = pwm_window(wave)
+    start, stop, bounds = pwm_window(wave)
+    middle = bounds[-2]
     on, off = delays(wave)
+    drift = mean(wave, "vo", middle, stop) - mean(wave, "vo", start, middle)
     found = [("vo_v", low), ("vo_v", high), ("vo_mean_v", mean(wave, "vo", start, stop)),
+             ("vo_drift_mv", 1e3 * drift),
              ("pce_pct", efficiency(wave, start, stop)), ("vcr_pct", conversion_ratio(wave, start, stop))]
     found += [("delay_on_ns", value) for value in on or [float("nan")]]
     found += [("delay_off_ns", value) for value in off or [float("nan")]]
     found += [("icontrol_ua", 1e6 * (mean(wave, "ictl", start, stop) + mean(wave, "idvdd", start, stop))),
               ("idrive_ua", 1e6 * mean(wave, "idrv", start, stop)),
-              ("gs_sets_max", gs_sets(wave, edges[(edges >= start) & (edges <= stop)])),
-              ("window_start_cycle", start / CYCLE_S)]
+              ("gs_sets_max", gs_sets(wave, bounds[(bounds >= start) & (bounds <= stop)]))]
+    found += [("window_openings", count) for count in window_openings(wave, start, stop)]
+    found += [("window_start_cycle", start / CYCLE_S), ("window_cycles", (stop - start) / CYCLE_S)]
     return found
 
 

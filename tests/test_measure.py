@@ -20,7 +20,10 @@ def write_table(path, columns):
 
 
 def rectifier_wave(cycles=137, on_delay=(1.5, -0.7), off_delay=(-0.5, 0.8), input_watts=0.1, output_watts=0.09):
-    """A side's AC is a triangle that crosses V_O up at 0.2 T and down at 0.3 T; GP switches around those instants."""
+    """A side's AC is a triangle that crosses V_O up at 0.2 T and down at 0.3 T; GP switches around those instants.
+
+    AC1 takes 60 % of the input power and AC2 40 %, so a figure that drops either term is off.
+    """
     time = grid(cycles)
     phase = (time / CYCLE_S) % 1.0
     vo = np.full_like(time, 1.8)
@@ -30,14 +33,35 @@ def rectifier_wave(cycles=137, on_delay=(1.5, -0.7), off_delay=(-0.5, 0.8), inpu
         wave[f"ac{side + 1}"] = 1.8 + 4.0 * (0.05 - np.abs(shifted - 0.25))
         gate_on = (shifted >= 0.2 + on * 1e-9 / CYCLE_S) & (shifted < 0.3 + off * 1e-9 / CYCLE_S)
         wave[f"gp{side + 1}"] = np.where(gate_on, 0.0, 1.8)
-    wave["iac1"] = input_watts * wave["ac1"] / np.mean(wave["ac1"] ** 2)
-    wave["iac2"] = np.zeros_like(time)
+        wave[f"win_on{side + 1}"] = np.where((shifted >= 0.3) & (shifted < 0.5), 1.8, 0.0)
+        wave[f"win_off{side + 1}"] = np.where((shifted >= 0.35) & (shifted < 0.55), 1.8, 0.0)
+    for side, share in ((1, 0.6), (2, 0.4)):
+        ac = wave[f"ac{side}"]
+        wave[f"iac{side}"] = share * input_watts * ac / np.mean(ac ** 2)
     wave["iload"] = np.full_like(time, output_watts / 1.8)
     wave["gs"] = np.zeros_like(time)
     wave["ramp_rst"] = np.where((time / CYCLE_S) % 16 < 1, 1.2, 0.0)
     wave["ictl"] = np.full_like(time, 300e-6)
     wave["idvdd"] = np.full_like(time, 5e-6)
     wave["idrv"] = np.full_like(time, 1e-3)
+    return wave
+
+
+def skipping_wave(burst_periods=(0, 2, 5, 7, 10), burst_joules=(1e-9, 2e-9, 3e-9, 4e-9, 5e-9), cycles=170):
+    """Light load: 3-cycle bursts 0.3 cycles after RAMP_RST in some periods, 0X (GS high) elsewhere."""
+    wave = rectifier_wave(cycles=cycles)
+    cycle = wave["time"] / CYCLE_S
+    gs = np.full_like(cycle, 1.8)
+    scale = np.zeros_like(cycle)
+    for period, joules in zip(burst_periods, burst_joules):
+        burst = (cycle >= 16 * period + 0.3) & (cycle < 16 * period + 3.3)
+        gs[burst] = 0.0
+        # each burst takes its own energy from the input, split 60/40 between AC1 and AC2
+        scale[burst] = joules / (3 * CYCLE_S)
+    wave["gs"] = gs
+    for side, share in ((1, 0.6), (2, 0.4)):
+        ac = wave[f"ac{side}"]
+        wave[f"iac{side}"] = share * scale * ac / np.mean(ac ** 2)
     return wave
 
 
@@ -72,6 +96,15 @@ def test_delays_follow_the_side_in_both_orders():
     assert max(figure(second, "delay_on_ns")) == pytest.approx(1.9, abs=0.06)
 
 
+def test_stuck_gate_is_a_failed_figure():
+    wave = rectifier_wave()
+    wave["gp1"] = np.full_like(wave["time"], 1.8)
+    found = rectifier.figures(wave)
+    for name in ("delay_on_ns", "delay_off_ns"):
+        values = figure(found, name)
+        assert len(values) == 32 and sum(np.isnan(values)) == 16
+
+
 def test_runt_turn_on_is_a_failed_figure():
     wave = rectifier_wave()
     wave["ac1"] = np.full_like(wave["time"], 1.0)
@@ -79,9 +112,12 @@ def test_runt_turn_on_is_a_failed_figure():
     assert any(np.isnan(on)) and not all(np.isnan(on))
 
 
-def test_efficiency_is_output_over_input():
+def test_efficiency_is_output_over_input_of_both_sides():
     found = rectifier.figures(rectifier_wave(input_watts=0.1, output_watts=0.09))
     assert figure(found, "pce_pct") == [pytest.approx(90.0, rel=1e-3)]
+    wave = rectifier_wave(input_watts=0.1, output_watts=0.09)
+    wave["iac2"] = 2 * wave["iac2"]
+    assert figure(rectifier.figures(wave), "pce_pct") == [pytest.approx(90.0 / 1.4, rel=1e-3)]
 
 
 def test_efficiency_counts_charge_taken_from_the_load_capacitor():
@@ -99,7 +135,8 @@ def test_ripple_reports_both_extremes_in_either_order():
         wave["vo"] = wave["vo"] - 0.03 * (np.abs(cycle - 110.0) < 0.1) + 0.02 * (np.abs(cycle - 125.0) < 0.1)
         wave["vo"] = wave["vo"] - 0.5 * (np.abs(cycle - dip) < 0.1) + 0.5 * (np.abs(cycle - peak) < 0.1)
         low, high = rectifier.ripple(wave)
-        if dip < 104:
+        # the closing window is the last 32 cycles, 105 to 137
+        if dip < 105:
             assert (low, high) == (pytest.approx(1.77), pytest.approx(2.3))
         else:
             assert (low, high) == (pytest.approx(1.3), pytest.approx(1.82))
@@ -108,8 +145,58 @@ def test_ripple_reports_both_extremes_in_either_order():
 def test_window_is_the_last_two_whole_periods():
     wave = rectifier_wave()
     start, stop, _ = rectifier.pwm_window(wave)
-    assert (stop - start) / CYCLE_S == pytest.approx(32, abs=0.01)
-    assert stop <= wave["time"][-1]
+    assert (start / CYCLE_S, stop / CYCLE_S) == (pytest.approx(96, abs=0.01), pytest.approx(128, abs=0.01))
+
+
+def test_unequal_last_periods_set_efficiency_and_drift():
+    wave = rectifier_wave(input_watts=0.1, output_watts=0.09)
+    period = (wave["time"] / CYCLE_S // 16).astype(int)
+    gain = 1.0 + 0.1 * period
+    wave["iac1"] = wave["iac1"] * gain
+    wave["iac2"] = wave["iac2"] * gain
+    wave["vo"] = np.where(period == 7, 1.81, 1.8)
+    found = rectifier.figures(wave)
+    delivered = 0.09 / 1.8 * (1.8 + 1.81) * 16 * CYCLE_S
+    taken = 0.1 * 16 * CYCLE_S * (1.6 + 1.7)
+    assert figure(found, "pce_pct") == [pytest.approx(100 * delivered / taken, rel=2e-3)]
+    assert figure(found, "vo_drift_mv") == [pytest.approx(10.0, abs=0.05)]
+    assert figure(found, "vo_mean_v") == [pytest.approx(1.805, abs=1e-4)]
+
+
+def test_skipping_window_runs_from_burst_start_to_burst_start():
+    wave = skipping_wave()
+    start, stop, _ = rectifier.pwm_window(wave)
+    assert (start / CYCLE_S, stop / CYCLE_S) == (pytest.approx(32.3, abs=0.01), pytest.approx(112.3, abs=0.01))
+    # the bursts of periods 2 and 5 fall inside, 2 nJ and 3 nJ
+    delivered = 0.09 * (stop - start)
+    found = rectifier.figures(wave)
+    assert figure(found, "pce_pct") == [pytest.approx(100 * delivered / 5e-9, rel=2e-3)]
+    assert figure(found, "gs_sets_max") == [1]
+
+
+def test_skipping_with_too_few_bursts_fails():
+    wave = skipping_wave(burst_periods=(2, 7), burst_joules=(1e-9, 1e-9))
+    with pytest.raises(MeasurementError, match="burst starts"):
+        rectifier.pwm_window(wave)
+
+
+def test_gs_chatter_is_the_worst_interval_in_either_order():
+    for chatter_period in (6, 7):
+        wave = rectifier_wave()
+        cycle = wave["time"] / CYCLE_S
+        first, second = 16 * chatter_period + 4, 16 * (13 - chatter_period) + 4
+        for begin, count in ((first, 3), (second, 2)):
+            for pulse in range(count):
+                wave["gs"][(cycle >= begin + 2 * pulse) & (cycle < begin + 2 * pulse + 1)] = 1.8
+        assert figure(rectifier.figures(wave), "gs_sets_max") == [3]
+
+
+def test_window_openings_count_each_window_apart():
+    wave = rectifier_wave()
+    cycle = wave["time"] / CYCLE_S
+    wave["win_on1"] = np.where(cycle.astype(int) % 2 == 0, wave["win_on1"], 0.0)
+    wave["win_off2"] = np.zeros_like(cycle)
+    assert figure(rectifier.figures(wave), "window_openings") == [16, 32, 32, 0]
 
 
 def test_control_current_adds_the_logic_supply():
