@@ -160,3 +160,137 @@ review of the plan added cases R1 to R5 at the end.
        mux breaks before it makes, and its kick on 1 pF is 2.8 to 3.3 mV.
      - testmode readout_error_mv; benches/readout_mux.sp; tests/test_measure.py checks the
        reference is taken before the kick
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as a design review reads netlists, benches and measurements, three
+12-cycle whole-circuit runs were timed with ``rusage all``, and a clean clone was run through CI. The
+plan was revised and read once more by a reviewer who had only the requirements and the revised
+plan. Rows D are design faults, M are faults of the benches and measurements, P are faults of the
+revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Run time. A 0.5 ns print step with no maximum step forced 295 of about 412 points a carrier
+       cycle, 19 % of the points were rejected, and a 136-cycle run took 35 CPU-minutes at typical
+       and about 100 at slow, where the sparse solver's fill-in grew six-fold.
+     - high
+     - KLU in every transient whole-circuit deck, milliohm wiring folded into the on-resistances
+       until the stage is drawn, a maximum step set apart from the print step, and no more runs
+       at once than cores.
+     - CPU-minutes, points a cycle and rejected share per corner in doc/design_notes.md; CI wall
+       time printed by .ci/run
+   * - D2
+     - The error amplifier's cascode-gate window switches were NMOS and could not pass the 1.2 V
+       cascode bias, so the output cascode stayed in triode through the window, VC_ON stuck near
+       0.23 V and turn-on ran 2.0 to 2.4 ns late.
+     - high
+     - Transmission gates for the cascode-gate switches.
+     - rectifier delay_on_ns at every corner; benches/halfside_tran.sp
+   * - D3
+     - The off-offset devices were gated straight from VC_OFF. The whole need sat in a narrow band
+       of VC_OFF, so the loop gain per edge went from 0.05 to above 1, and their channel charge
+       pumped the 1 pF control capacitor, so the frozen VC_OFF1 read 27 mV low.
+     - high
+     - Each control voltage drives its offset devices through a level-preserving follower with
+       its own decoupling, and the offset devices are resized so that the law spans most of the
+       swing.
+     - rectifier delay_off_ns and testmode readout_error_mv at every corner;
+       benches/comparator_offset.sp
+   * - D4
+     - 500 ohm, fast. PCE was 69.2 %. The half sides stayed biased through 0X, about 90 % of the
+       time, and no error-amplifier window opened at 500 ohm.
+     - high
+     - The comparators, VO-side shifters and error amplifiers idle through 0X and wake before the
+       burst, and a 1X burst lasts at least three carrier cycles, with whole periods skipped.
+     - pce_500 at every corner; window_openings at 500 ohm
+   * - D5
+     - Offset. Each shifter's own small bias diode and the half side's small current split set
+       about 45 mV of offset per unit of current mismatch, so the paths spread from -22.5 to
+       +20.5 mV.
+     - high
+     - One bias diode per side shared by both shifters, with larger and longer mirrors.
+     - offset row, 20 samples at every corner
+   * - D6
+     - Operating points. Four of nine whole-circuit runs and two slow halfside_dc samples reached
+       their operating point only through ngspice's transient fallback, which ignores the start
+       state and can leave latches metastable.
+     - high
+     - The circuit's own reset holds every latch, nodesets sit on the bistable nodes, and the
+       transient decks use KLU.
+     - signoff's report of every bench, which notes a transient fallback
+   * - M1
+     - The whole-circuit decks started the type-II network from values read off earlier runs for
+       each corner and load.
+     - high
+     - One start formula by load, written once in benches/start.inc and the same at every corner.
+     - vo and function rows; vo_drift_mv
+   * - M2
+     - Delays were taken from GP edges only, so a side whose gate stuck high dropped out and the
+       figure passed on the other side's edges.
+     - high
+     - Every crossing of V_O by AC1 and AC2 with GS low in cycles 100 to 116 needs its GP edge, and
+       every GP edge its crossing, or the figure is nan.
+     - tests/test_measure.py (stuck gate, runt)
+   * - M3
+     - halfside_dc rebuilt the path from leaf blocks with four ideal equal bias currents, so the
+       half side's own current split never mismatched, and a drawn half side could not be judged.
+     - high
+     - halfside_dc instantiates the halfside cell and biases it through its own mirrors from one
+       source.
+     - offset row, schematic and extracted
+   * - M4
+     - The measurement tests had no current into AC2 and equal last periods, so a PCE without the
+       AC2 term or over the wrong two periods passed.
+     - medium
+     - AC2 carries part of the input, and the periods differ.
+     - tests/test_measure.py
+   * - M5
+     - gs_sets_max and vo_max_v were printed and bound by nothing.
+     - medium
+     - Both are bounded as rows of the project's own.
+     - gs_chatter and testmode_vo rows in signoff/tiarect.toml
+   * - P1
+     - Slow, 0 C, 1.746 V. The offset devices need gates of 0.5 to 0.97 V from control voltages of
+       0.45 to 1.5 V. An NMOS source follower keeps the gate below 0.63 V and a PMOS follower above
+       1.3 V.
+     - high
+     - A level-preserving follower that passes 0.1 to 1.0 V at slow, 0 C and 1.746 V.
+     - benches/follower_dc.sp at every corner; delay rows
+   * - P2
+     - Skipping hung on the PWM comparator's offset, because the ramp reset to about 2 mV and V_EA
+       was clamped at the ramp floor. With the wrong sign every period started a burst of three
+       cycles, twice the load's need, and V_O left its window at 500 ohm.
+     - high
+     - The ramp starts from a stiff pedestal of about 80 mV, V_EA's floor clamp lies at least
+       40 mV below it, and a period is skipped when P stays high through its RAMP_RST cycle.
+     - vo row at 500 ohm; benches/ramp.sp
+   * - P3
+     - With skipping, two whole PWM periods hold zero, one or two bursts, so PCE over them reads
+       anywhere from 39 % to 1000 %.
+     - high
+     - PCE and mean V_O are taken from one burst start to the second after it where periods are
+       skipped.
+     - pce_500; tests/test_measure.py (skipping waveform)
+   * - P4
+     - One start value for every corner and load with the zero at a fifth of crossover leaves the
+       slowest closed-loop root at about 96 carrier cycles, and V_O 43 mV off at cycle 104.
+     - medium
+     - The per-load start formula of M1, which leaves 16 mV or less.
+     - vo and function rows; vo_drift_mv
+   * - P5
+     - At the first landing's slow-corner cost, twelve whole-circuit runs need at least 210
+       CPU-minutes, which a 2-core machine cannot fit in 120 minutes.
+     - medium
+     - The slow corner's extra cost was fill-in, which KLU removes. Each corner is profiled and the
+       longest runs start first.
+     - run times per corner in doc/design_notes.md
