@@ -1,8 +1,8 @@
 # tiarect build and test entry points
 SHELL := /bin/bash
 PYTHON ?= python3
-# Nine whole-circuit runs share eight cores better than two waves of them do.
-JOBS ?= 12
+# An oversubscribed run is slower than a queued one, so never more simulations than cores.
+JOBS ?= $(shell nproc)
 COSIM := build/cosim/mode_controller.vvp
 RTL := rtl/mode_controller.sv rtl/mode_controller_cosim.sv
 SIM_RUNS := build/signoff/tiarect.sim.rectifier/spec/rectifier

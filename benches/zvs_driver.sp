@@ -30,7 +30,11 @@ RF f_src force 100
 VSTU s_src 0 pwl(0 {vdd} 2300n {vdd} 2300.5n 0)
 RSTU s_src stu 100
 
-XDUT ac1 ac2 p clk1 force stu gs en vctl 0 zvs_driver
+VBURST min_burst 0 0
+VWAKE wake 0 0
+VLOW vo_low 0 0
+XDUT ac1 ac2 p clk1 force min_burst wake vo_low stu gs en awake vctl 0 zvs_driver
+CAWAKE awake 0 40f
 CEN en 0 100f
 
 * MS gate as the load, its channel between two grounded nodes

@@ -8,19 +8,14 @@ XMNP PB IB VSS VSS sg13_hv_nmos w=2u l=2u
 XMPB PB PB VO_CTL VO_CTL sg13_hv_pmos w=2u l=2u
 
 * divider, 1.8 V to 1.2 V
-* 2 Mohm top, 0.3 uA
+* 1 Mohm top, 0.6 uA. The top resistor sets the compensator gain, and this value puts the loop
+* crossover near 40 kHz.
 XRT1 VO RT1 VSS rppd w=0.5u l=980u
-XRT2 RT1 RT2 VSS rppd w=0.5u l=980u
-XRT3 RT2 RT3 VSS rppd w=0.5u l=980u
-XRT4 RT3 DIV VSS rppd w=0.5u l=980u
-XRB1 DIV RB1 VSS rppd w=0.5u l=980u $ 4 Mohm bottom
+XRT2 RT1 DIV VSS rppd w=0.5u l=980u
+XRB1 DIV RB1 VSS rppd w=0.5u l=980u $ 2 Mohm bottom
 XRB2 RB1 RB2 VSS rppd w=0.5u l=980u
 XRB3 RB2 RB3 VSS rppd w=0.5u l=980u
-XRB4 RB3 RB4 VSS rppd w=0.5u l=980u
-XRB5 RB4 RB5 VSS rppd w=0.5u l=980u
-XRB6 RB5 RB6 VSS rppd w=0.5u l=980u
-XRB7 RB6 RB7 VSS rppd w=0.5u l=980u
-XRB8 RB7 VSS VSS rppd w=0.5u l=980u
+XRB4 RB3 VSS VSS rppd w=0.5u l=980u
 
 * input pair, NMOS at 1.2 V
 * 2 uA tail
@@ -49,7 +44,7 @@ XMNS EA IB VSS VSS sg13_hv_nmos w=2u l=2u m=3
 * same density as the output follower
 XMNC V2 V2 VS VSS sg13_hv_nmos w=4u l=1u
 XMPG VG PB VO_CTL VO_CTL sg13_hv_pmos w=2u l=2u $ VG = Vgs + 1 uA x RG
-XRG VG VGD VSS rppd w=0.5u l=1450u $ sets the clamp just above the ramp clamp
+XRG VG VGD VSS rppd w=0.5u l=1660u $ sets the clamp just above the ramp clamp
 XMNG VGD VGD VSS VSS sg13_hv_nmos w=4u l=1u
 XMNR VO_CTL VG VS VSS sg13_hv_nmos w=12u l=1u $ VS follower takes up to 2 uA of clamp current out of its 3 uA
 XMNRS VS IB VSS VSS sg13_hv_nmos w=2u l=2u m=3
@@ -61,12 +56,12 @@ XMNH HOLDB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMNSW EA HOLDB FB VSS sg13_hv_nmos w=1u l=0.45u $ EA stays below 0.8 V, so an NMOS switch is enough
 
 * type-II network
-* R2 = 2.5 Mohm, zero near 4 kHz with C1
+* R2 = 2.5 Mohm, zero near 7.5 kHz with C1
 XR21 FB R21 VSS rppd w=0.5u l=980u
 XR22 R21 R22 VSS rppd w=0.5u l=980u
 XR23 R22 R23 VSS rppd w=0.5u l=980u
 XR24 R23 R24 VSS rppd w=0.5u l=980u
 XR25 R24 NC1 VSS rppd w=0.5u l=980u
-XC1 NC1 DIV cap_cmim w=103u l=103u $ C1 = 16 pF
-XC2 FB DIV cap_cmim w=20.6u l=20.6u $ C2 = 0.64 pF, pole near 100 kHz
+XC1 NC1 DIV cap_cmim w=75u l=75u $ C1 = 8.5 pF
+XC2 FB DIV cap_cmim w=15u l=15u $ C2 = 0.34 pF, pole near 190 kHz
 .ends

@@ -1,5 +1,5 @@
 * 0X shunt latch and MS gate driver
-.subckt zvs_driver AC1 AC2 P CLK1 FORCE_1X STU GS EN VO_CTL VSS
+.subckt zvs_driver AC1 AC2 P CLK1 FORCE_1X MIN_BURST WAKE VO_LOW STU GS EN AWAKE VO_CTL VSS
 
 * both-low detector
 * The AC nodes go above VO_CTL in 1X, which simply holds the series PMOS off.
@@ -16,15 +16,24 @@ XMNP p_b P VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
 XMPC clk_b CLK1 VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ minimum
 XMNC clk_b CLK1 VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
 
-* set term, NAND4 of P, both_low, STU and not FORCE_1X
+* set allowed, NOR3 of FORCE_1X, MIN_BURST and VO_LOW
+* MIN_BURST and VO_LOW only block the set, so a latch that is already set (a skipped period) stays set.
+XMPM1 free_s1 FORCE_1X VO_CTL VO_CTL sg13_hv_pmos w=6u l=0.4u $ 3-stack
+XMPM2 free_s2 MIN_BURST free_s1 VO_CTL sg13_hv_pmos w=6u l=0.4u $ 3-stack
+XMPM3 free VO_LOW free_s2 VO_CTL sg13_hv_pmos w=6u l=0.4u $ 3-stack
+XMNM1 free FORCE_1X VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
+XMNM2 free MIN_BURST VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
+XMNM3 free VO_LOW VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
+
+* set term, NAND4 of P, both_low, STU and free
 XMPS1 set_b P VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ minimum
 XMPS2 set_b both_low VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ minimum
 XMPS3 set_b STU VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ minimum
-XMPS4 set_b force_b VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ minimum
+XMPS4 set_b free VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ minimum
 XMNS1 set_b P ns1 VSS sg13_hv_nmos w=4u l=0.45u $ 4-stack, 1 um equivalent
 XMNS2 ns1 both_low ns2 VSS sg13_hv_nmos w=4u l=0.45u $ 4-stack, 1 um equivalent
 XMNS3 ns2 STU ns3 VSS sg13_hv_nmos w=4u l=0.45u $ 4-stack, 1 um equivalent
-XMNS4 ns3 force_b VSS VSS sg13_hv_nmos w=4u l=0.45u $ 4-stack, 1 um equivalent
+XMNS4 ns3 free VSS VSS sg13_hv_nmos w=4u l=0.45u $ 4-stack, 1 um equivalent
 XMPSI set set_b VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ minimum
 XMNSI set set_b VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
 
@@ -94,5 +103,14 @@ XMNE2 ne1 q_b ne2 VSS sg13_hv_nmos w=3u l=0.45u $ 3-stack
 XMNE3 ne2 gs_low VSS VSS sg13_hv_nmos w=3u l=0.45u $ 3-stack
 XMPEO EN en_b VO_CTL VO_CTL sg13_hv_pmos w=8u l=0.4u $ drives both comparators and the edge logic
 XMNEO EN en_b VSS VSS sg13_hv_nmos w=4u l=0.45u $ drives both comparators and the edge logic
+
+* AWAKE, NAND2 of GS and not WAKE
+* High through every 1X stretch and from WAKE, two cycles ahead of each ramp reset, until GS sets.
+XMPW wake_b WAKE VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ minimum
+XMNW wake_b WAKE VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
+XMPA3 AWAKE GS VO_CTL VO_CTL sg13_hv_pmos w=4u l=0.4u $ drives both half sides
+XMPA4 AWAKE wake_b VO_CTL VO_CTL sg13_hv_pmos w=4u l=0.4u $ drives both half sides
+XMNA3 AWAKE GS na3 VSS sg13_hv_nmos w=4u l=0.45u $ 2-stack
+XMNA4 na3 wake_b VSS VSS sg13_hv_nmos w=4u l=0.45u $ 2-stack
 
 .ends zvs_driver

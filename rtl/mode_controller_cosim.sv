@@ -3,7 +3,7 @@
 
 module mode_controller_cosim (
     input  logic [0:3] in_bus,
-    output logic [0:5] out_bus
+    output logic [0:7] out_bus
 );
 
     logic [1:0] sel;
@@ -17,7 +17,9 @@ module mode_controller_cosim (
         .force_1x(out_bus[1]),
         .freeze  (out_bus[2]),
         .sel     (sel),
-        .read_en (out_bus[5])
+        .read_en (out_bus[5]),
+        .wake    (out_bus[6]),
+        .min_burst(out_bus[7])
     );
 
     assign out_bus[3] = sel[0];
