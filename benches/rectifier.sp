@@ -1,7 +1,7 @@
 rectifier: whole tiarect circuit on the bench link, 136 carrier cycles
 .include cells.inc
 .include link.inc
-.param cycles=136 tmax=0.5n
+.param cycles=136 tmax=0.4n
 .param rload=50 test_cycle=1000
 
 xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect

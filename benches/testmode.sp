@@ -1,7 +1,7 @@
 testmode: whole tiarect circuit reading out its delay-compensation state, 170 carrier cycles
 .include cells.inc
 .include link.inc
-.param cycles=170 tmax=0.5n
+.param cycles=170 tmax=0.4n
 .param rload=50 test_cycle=4
 
 xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
