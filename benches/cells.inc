@@ -17,5 +17,6 @@
 .include ../ip/readout_buffer.spice
 .include ../ip/level_up.spice
 .include ../ip/level_down.spice
+.include ../ip/vc_follower.spice
 .include ../ip/halfside.spice
 .include ../ip/tiarect.spice

@@ -12,9 +12,10 @@ VCOFF coff 0 0
 VSON son 0 {vdd}
 VSOFF soff 0 0
 VEN en 0 {vdd}
+VAWAKE awake 0 {vdd}
 
 * device under test, loaded by a gate driver input
-XCMP ac vo con coff son soff en ib out vo_ctl 0 comparator
+XCMP ac vo con coff son soff en awake ib out vo_ctl 0 comparator
 COUT out 0 50f
 
 .control
@@ -24,49 +25,67 @@ let mid = supply/2
 set vmax = $&supply
 set half = $&mid
 
-* on-offset, fine device, coarse device held off at VC_OFF = vdd
+* on-offset law, fine device alone (coarse held off at VC_OFF = vdd)
 alter vcoff $vmax
 alter vcon 0
 dc VAC -1.2 0.1 1m
-meas dc on_min find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_min - $vmax)
-set on_offset_min_mv = $&result
+meas dc on_trip find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_trip - $vmax)
+set on_offset_0v0_mv = $&result
+alter vcon 0.3
+dc VAC -1.2 0.1 1m
+meas dc on_trip find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_trip - $vmax)
+set on_offset_0v3_mv = $&result
+alter vcon 0.6
+dc VAC -1.2 0.1 1m
+meas dc on_trip find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_trip - $vmax)
+set on_offset_0v6_mv = $&result
 alter vcon 0.9
 dc VAC -1.2 0.1 1m
-meas dc on_mid find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_mid - $vmax)
-set on_offset_mid_mv = $&result
+meas dc on_trip find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_trip - $vmax)
+set on_offset_0v9_mv = $&result
+alter vcon 1.2
+dc VAC -1.2 0.1 1m
+meas dc on_trip find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_trip - $vmax)
+set on_offset_1v2_mv = $&result
 alter vcon $vmax
 dc VAC -1.2 0.1 1m
-meas dc on_max find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_max - $vmax)
+meas dc on_trip find v(acs) when v(out)=$half cross=1
+let result = -1000*(on_trip - $vmax)
 set on_offset_max_mv = $&result
 
-* coarse path alone at VC_OFF = 0.9 V
-alter vcoff 0.9
-dc VAC -1.2 0.1 1m
-meas dc on_coarse find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_coarse - $vmax)
-set on_offset_coarse_mv = $&result
-
-* off-offset against VC_OFF, on-offset shorted
+* off-offset law, on-offset shorted
 alter vson 0
 alter vsoff $vmax
 alter vcoff 0
 dc VAC -0.02 0.1 0.1m
-meas dc off_min find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_min - $vmax)
-set off_offset_min_mv = $&result
+meas dc off_trip find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_trip - $vmax)
+set off_offset_0v0_mv = $&result
+alter vcoff 0.3
+dc VAC -0.02 0.1 0.1m
+meas dc off_trip find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_trip - $vmax)
+set off_offset_0v3_mv = $&result
+alter vcoff 0.6
+dc VAC -0.02 0.1 0.1m
+meas dc off_trip find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_trip - $vmax)
+set off_offset_0v6_mv = $&result
 alter vcoff 0.9
 dc VAC -0.02 0.1 0.1m
-meas dc off_mid find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_mid - $vmax)
-set off_offset_mid_mv = $&result
-alter vcoff $vmax
+meas dc off_trip find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_trip - $vmax)
+set off_offset_0v9_mv = $&result
+alter vcoff 1.2
 dc VAC -0.02 0.1 0.1m
-meas dc off_max find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_max - $vmax)
-set off_offset_max_mv = $&result
+meas dc off_trip find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_trip - $vmax)
+set off_offset_1v2_mv = $&result
 
 * both networks shorted
 alter vsoff 0
@@ -75,19 +94,58 @@ meas dc trip_zero find v(acs) when v(out)=$half cross=1
 let result = 1000*(trip_zero - $vmax)
 set zero_offset_mv = $&result
 
-* coarse to off ratio at the same VC_OFF, systematic part removed
-let result = ($on_offset_coarse_mv + $zero_offset_mv)/($off_offset_mid_mv - $zero_offset_mv)
-set coarse_ratio = $&result
+* coarse to off ratio where the off-loop settles, systematic part removed
+* Near cut-off both devices are in weak inversion and the ratio says little, so
+* it is taken at two levels inside the off-loop's working range.
+alter vcoff 0.4
+alter vson $vmax
+alter vsoff 0
+alter vcon $vmax
+dc VAC -1.2 0.1 1m
+meas dc coarse_trip find v(acs) when v(out)=$half cross=1
+let result = -1000*(coarse_trip - $vmax)
+set coarse_0v4_mv = $&result
+alter vson 0
+alter vsoff $vmax
+dc VAC -0.02 0.1 0.1m
+meas dc off_trip find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_trip - $vmax)
+set off_0v4_mv = $&result
+let result = ($coarse_0v4_mv + $zero_offset_mv)/($off_0v4_mv - $zero_offset_mv)
+set coarse_ratio_0v4 = $&result
+alter vcoff 0.7
+alter vson $vmax
+alter vsoff 0
+alter vcon $vmax
+dc VAC -1.2 0.1 1m
+meas dc coarse_trip find v(acs) when v(out)=$half cross=1
+let result = -1000*(coarse_trip - $vmax)
+set coarse_0v7_mv = $&result
+alter vson 0
+alter vsoff $vmax
+dc VAC -0.02 0.1 0.1m
+meas dc off_trip find v(acs) when v(out)=$half cross=1
+let result = 1000*(off_trip - $vmax)
+set off_0v7_mv = $&result
+let result = ($coarse_0v7_mv + $zero_offset_mv)/($off_0v7_mv - $zero_offset_mv)
+set coarse_ratio_0v7 = $&result
 
-echo "on_offset_min_mv = $on_offset_min_mv"
-echo "on_offset_mid_mv = $on_offset_mid_mv"
+echo "on_offset_min_mv = $on_offset_0v0_mv"
+echo "on_offset_0v3_mv = $on_offset_0v3_mv"
+echo "on_offset_0v6_mv = $on_offset_0v6_mv"
+echo "on_offset_0v9_mv = $on_offset_0v9_mv"
+echo "on_offset_1v2_mv = $on_offset_1v2_mv"
 echo "on_offset_max_mv = $on_offset_max_mv"
-echo "on_offset_coarse_mv = $on_offset_coarse_mv"
-echo "off_offset_min_mv = $off_offset_min_mv"
-echo "off_offset_mid_mv = $off_offset_mid_mv"
-echo "off_offset_max_mv = $off_offset_max_mv"
+echo "off_offset_min_mv = $off_offset_0v0_mv"
+echo "off_offset_0v3_mv = $off_offset_0v3_mv"
+echo "off_offset_0v6_mv = $off_offset_0v6_mv"
+echo "off_offset_0v9_mv = $off_offset_0v9_mv"
+echo "off_offset_1v2_mv = $off_offset_1v2_mv"
 echo "zero_offset_mv = $zero_offset_mv"
-echo "coarse_ratio = $coarse_ratio"
+echo "coarse_0v4_mv = $coarse_0v4_mv"
+echo "coarse_0v7_mv = $coarse_0v7_mv"
+echo "coarse_ratio_0v4 = $coarse_ratio_0v4"
+echo "coarse_ratio_0v7 = $coarse_ratio_0v7"
 .endc
 
 * delay with offsets near zero: 200 mV/ns rise, then a 5 mV/ns fall during conduction

@@ -4,6 +4,7 @@ halfside_tran: half side in a closed loop on a current-driven bridge, typical co
 .include ../ip/error_amp.spice
 .include ../ip/comparator.spice
 .include ../ip/edge_logic.spice
+.include ../ip/vc_follower.spice
 .include ../ip/halfside.spice
 .include ../ip/gate_driver.spice
 .include ../ip/power_stage.spice
@@ -25,13 +26,14 @@ VDRV vo_drv 0 {vdd}
 VSTU stu 0 {vdd}
 IB vo_ctl ib 1u
 VEN en 0 {vdd}
+VAWAKE awake 0 {vdd}
 VFREEZE freeze 0 0
 VGS gs 0 0
 
 * side 2 is left passive (its PMOS gate tied to VO), side 1 is under test
 XPS ac1 ac2 vo gp1 vo gs 0 power_stage
 XGD out1 stu gp1 vo_drv 0 gate_driver
-XHS ac1 vo gp1 en freeze out1 vc_on vc_off ib vo_ctl 0 halfside
+XHS ac1 vo gp1 en awake freeze out1 vc_on vc_off ib vo_ctl 0 halfside
 
 * The operating point of the gated bias lines does not converge unaided, so it
 * is seeded with their expected states.
@@ -40,7 +42,7 @@ XHS ac1 vo gp1 en freeze out1 vc_on vc_off ib vo_ctl 0 halfside
 
 * start from empty hold and control-voltage capacitors
 .ic v(vo)=1.8 v(vc_on)=0 v(vc_off)=0 v(xhs.ac_on)=0 v(xhs.vo_on)=0 v(xhs.ac_off)=0 v(xhs.vo_off)=0
-.save v(ac1) v(vo) v(gp1) v(vc_on) v(vc_off) i(VCTL)
+.save v(ac1) v(vo) v(gp1) v(vc_on) v(vc_off) v(xhs.vg_on) v(xhs.vg_off) i(VCTL)
 .tran 0.1n {ncycle*cycle} 0 0.5n
 .control
 run

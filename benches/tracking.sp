@@ -5,8 +5,9 @@ tracking: level_shift pair and sampler, output level and tracking lag into the h
 * supplies and bias
 VDD vo_ctl 0 {vdd}
 VO vo 0 {vdd}
-IB1 vo_ctl ib_ac 1u
-IB2 vo_ctl ib_vo 1u
+IB vo_ctl bias 1u
+XMD bias bias 0 0 sg13_hv_nmos w=2u l=8u
+VAWAKE awake 0 {vdd}
 VCLK clk 0 {vdd}
 
 * AC through 10 ohm: 200 mV/ns through VO like a turn-on, then 15 mV/ns down like a released node
@@ -14,8 +15,8 @@ VAC acs vo pwl(0 -1.8 5n -1.8 14n 0 15.5n 0.3 40n 0.3 41n 0.2 61n -0.1 80n -0.1)
 RAC acs ac 10
 
 * matched shifters into one sampler, tracking
-XLSA ac ac_ls ib_ac vo_ctl 0 level_shift
-XLSV vo vo_ls ib_vo vo_ctl 0 level_shift
+XLSA ac ac_ls bias awake vo_ctl 0 level_shift
+XLSV vo vo_ls bias awake vo_ctl 0 level_shift
 XS ac_ls vo_ls clk ac_hold vo_hold vo_ctl 0 sampler
 
 .tran 10p 80n
