@@ -5,12 +5,11 @@ follower_dc: control-voltage follower, output against input and its usable range
 VDD vo_ctl 0 {vdd}
 IB vo_ctl nb 1u
 XMB nb nb 0 0 sg13_hv_nmos w=2u l=8u
-VAWAKE awake 0 {vdd}
 VIN in_source 0 0.5
 RIN in_source in 10k
 
 * follower under test, loaded like the comparator's offset gates
-XF in out nb awake vo_ctl 0 vc_follower
+XF in out nb vo_ctl 0 vc_follower
 COFF out 0 60f
 
 .control

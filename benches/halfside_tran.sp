@@ -37,8 +37,13 @@ XHS ac1 vo gp1 en awake freeze out1 vc_on vc_off ib vo_ctl 0 halfside
 
 * The operating point of the gated bias lines does not converge unaided, so it
 * is seeded with their expected states.
-.nodeset v(xhs.xeon.vbnc)=1.03 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.03 v(xhs.xeoff.vbpc)=0.55
+.nodeset v(xhs.xeon.vbnc)=1.15 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.15 v(xhs.xeoff.vbpc)=0.55
 .nodeset v(gp1)=1.8 v(out1)=0
+
+* The hold and control capacitors float at DC while their switches and windows
+* are shut, so every node gets 100 Gohm to ground. Without it the operating point
+* fails and ngspice falls back to a transient one, which ignores .ic.
+.option rshunt=1e11
 
 * start from empty hold and control-voltage capacitors
 .ic v(vo)=1.8 v(vc_on)=0 v(vc_off)=0 v(xhs.ac_on)=0 v(xhs.vo_on)=0 v(xhs.ac_off)=0 v(xhs.vo_off)=0
