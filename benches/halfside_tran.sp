@@ -37,7 +37,7 @@ XHS ac1 vo gp1 en awake freeze out1 vc_on vc_off ib vo_ctl 0 halfside
 
 * The operating point of the gated bias lines does not converge unaided, so it
 * is seeded with their expected states.
-.nodeset v(xhs.xeon.vbnc)=1.15 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.15 v(xhs.xeoff.vbpc)=0.55
+.nodeset v(xhs.xeon.vbnc)=1.35 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.35 v(xhs.xeoff.vbpc)=0.55
 .nodeset v(gp1)=1.8 v(out1)=0
 
 * The hold and control capacitors float at DC while their switches and windows
