@@ -1,4 +1,4 @@
-halfside_tran: half side in a closed loop on a current-driven bridge, typical corner
+halfside_tran: half side in a closed loop on a current-driven bridge
 .include ../ip/level_shift.spice
 .include ../ip/sampler.spice
 .include ../ip/error_amp.spice
@@ -16,7 +16,7 @@ halfside_tran: half side in a closed loop on a current-driven bridge, typical co
 ICOIL ac2 ac1 sin(0 80m 6.78meg 0 0 0)
 CTANK ac1 ac2 275p
 
-* load, precharged to 1.8 V
+* load, precharged to the supply of the corner, as VO_CTL is VO in the macro
 CL vo 0 1u
 RL vo 0 50
 
@@ -46,7 +46,7 @@ XHS ac1 vo gp1 en awake freeze out1 vc_on vc_off ib vo_ctl 0 halfside
 .option rshunt=1e11
 
 * start from empty hold and control-voltage capacitors
-.ic v(vo)=1.8 v(vc_on)=0 v(vc_off)=0 v(xhs.ac_on)=0 v(xhs.vo_on)=0 v(xhs.ac_off)=0 v(xhs.vo_off)=0
+.ic v(vo)={vdd} v(vc_on)=0 v(vc_off)=0 v(xhs.ac_on)=0 v(xhs.vo_on)=0 v(xhs.ac_off)=0 v(xhs.vo_off)=0
 .save v(ac1) v(vo) v(gp1) v(vc_on) v(vc_off) v(xhs.vg_on) v(xhs.vg_off) i(VCTL)
 .tran 0.1n {ncycle*cycle} 0 0.5n
 .control
