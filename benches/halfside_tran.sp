@@ -1,9 +1,10 @@
-halfside_tran: half side in a closed loop on a current-driven bridge, typical corner
+halfside_tran: half side in a closed loop on a current-driven bridge
 .include ../ip/level_shift.spice
 .include ../ip/sampler.spice
 .include ../ip/error_amp.spice
 .include ../ip/comparator.spice
 .include ../ip/edge_logic.spice
+.include ../ip/vc_follower.spice
 .include ../ip/halfside.spice
 .include ../ip/gate_driver.spice
 .include ../ip/power_stage.spice
@@ -15,7 +16,7 @@ halfside_tran: half side in a closed loop on a current-driven bridge, typical co
 ICOIL ac2 ac1 sin(0 80m 6.78meg 0 0 0)
 CTANK ac1 ac2 275p
 
-* load, precharged to 1.8 V
+* load, precharged to the supply of the corner, as VO_CTL is VO in the macro
 CL vo 0 1u
 RL vo 0 50
 
@@ -25,22 +26,28 @@ VDRV vo_drv 0 {vdd}
 VSTU stu 0 {vdd}
 IB vo_ctl ib 1u
 VEN en 0 {vdd}
+VAWAKE awake 0 {vdd}
 VFREEZE freeze 0 0
 VGS gs 0 0
 
 * side 2 is left passive (its PMOS gate tied to VO), side 1 is under test
 XPS ac1 ac2 vo gp1 vo gs 0 power_stage
 XGD out1 stu gp1 vo_drv 0 gate_driver
-XHS ac1 vo gp1 en freeze out1 vc_on vc_off ib vo_ctl 0 halfside
+XHS ac1 vo gp1 en awake freeze out1 vc_on vc_off ib vo_ctl 0 halfside
 
 * The operating point of the gated bias lines does not converge unaided, so it
 * is seeded with their expected states.
-.nodeset v(xhs.xeon.vbnc)=1.03 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.03 v(xhs.xeoff.vbpc)=0.55
+.nodeset v(xhs.xeon.vbnc)=1.35 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.35 v(xhs.xeoff.vbpc)=0.55
 .nodeset v(gp1)=1.8 v(out1)=0
 
+* The hold and control capacitors float at DC while their switches and windows
+* are shut, so every node gets 100 Gohm to ground. Without it the operating point
+* fails and ngspice falls back to a transient one, which ignores .ic.
+.option rshunt=1e11
+
 * start from empty hold and control-voltage capacitors
-.ic v(vo)=1.8 v(vc_on)=0 v(vc_off)=0 v(xhs.ac_on)=0 v(xhs.vo_on)=0 v(xhs.ac_off)=0 v(xhs.vo_off)=0
-.save v(ac1) v(vo) v(gp1) v(vc_on) v(vc_off) i(VCTL)
+.ic v(vo)={vdd} v(vc_on)=0 v(vc_off)=0 v(xhs.ac_on)=0 v(xhs.vo_on)=0 v(xhs.ac_off)=0 v(xhs.vo_off)=0
+.save v(ac1) v(vo) v(gp1) v(vc_on) v(vc_off) v(xhs.vg_on) v(xhs.vg_off) i(VCTL)
 .tran 0.1n {ncycle*cycle} 0 0.5n
 .control
 run
