@@ -26,3 +26,11 @@
 * the 1 Mohm bleeders set, and gmin stepping failed there. The guess helps the solver and fixes
 * nothing.
 .nodeset v(ac1)=0.38 v(ac2)=0.38 v(tank1)=0.38 v(tank2)=0.38 v(rx2)=0.38
+
+* cascode bias lines of the error amplifiers
+* Each is a weak diode chain with a second, bistable solution near a rail, and gmin stepping
+* finds that one unless it starts near the working point.
+.nodeset v(xdut.xside1.xeon.vbnc)=1.35 v(xdut.xside1.xeon.vbpc)=0.55
+.nodeset v(xdut.xside1.xeoff.vbnc)=1.35 v(xdut.xside1.xeoff.vbpc)=0.55
+.nodeset v(xdut.xside2.xeon.vbnc)=1.35 v(xdut.xside2.xeon.vbpc)=0.55
+.nodeset v(xdut.xside2.xeoff.vbnc)=1.35 v(xdut.xside2.xeoff.vbpc)=0.55

@@ -10,8 +10,8 @@ xclock AC1 AC2 IB_CLK CLK1 VO_CTL VSS clock_comparator
 xstartup STU VO_LOW VO_CTL VSS startup
 
 * delay-compensated half sides
-xside1 AC1 VO GP1 EN FREEZE OUT1 VC_ON1 VC_OFF1 IB_HS1 VO_CTL VSS halfside
-xside2 AC2 VO GP2 EN FREEZE OUT2 VC_ON2 VC_OFF2 IB_HS2 VO_CTL VSS halfside
+xside1 AC1 VO GP1 EN AWAKE FREEZE OUT1 VC_ON1 VC_OFF1 IB_HS1 VO_CTL VSS halfside
+xside2 AC2 VO GP2 EN AWAKE FREEZE OUT2 VC_ON2 VC_OFF2 IB_HS2 VO_CTL VSS halfside
 
 * PWM loop
 xbias IB_HS1 IB_HS2 IB_CLK IB_RAMP IB_EA IB_PWM IB_BUF VO_CTL VSS bias
@@ -68,7 +68,5 @@ xwire_en EN VSS cparasitic c=40f
 xwire_freeze_hv FREEZE VSS cparasitic c=40f
 xwire_stu STU VSS cparasitic c=40f
 xwire_clock CLK1 VSS cparasitic c=20f
-
-* AWAKE is meant for both half sides. Until they take it, its wire alone loads it.
 xwire_awake AWAKE VSS cparasitic c=40f
 .ends tiarect
