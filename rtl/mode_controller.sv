@@ -1,7 +1,7 @@
 // Mode controller of tiarect, clocked by CLK1 (one edge per carrier cycle) in the DVDD domain.
 // It divides the carrier by 16 and gives the ramp a one-cycle reset at the start of every PWM
 // period, and holds that reset through its own reset so that the bridge rectifies until the count
-// starts. Around each reset it wakes the half sides two cycles early and, for the three cycles after
+// starts. Around each reset it wakes the half sides two cycles early and, for the four cycles after
 // it, keeps the shunt from closing again, so that a 1X burst lasts at least three cycles. A rising TEST forces 1X for 100 cycles so that the delay loops settle, then freezes the
 // samplers, hands 1X back to the PWM loop and steps the readout mux through the four control
 // voltages, 16 cycles each, holding the last one until TEST falls.
@@ -63,7 +63,8 @@ module mode_controller #(
     end
 
     // divide by 16
-    // wake covers counts 14, 15 and the reset cycle; min_burst covers the three cycles after it
+    // wake covers counts 14, 15 and the reset cycle; min_burst covers counts 1 to 4, because a
+    // burst starts at a CLK1 edge inside the reset cycle and must last three whole cycles
     always_ff @(posedge clk or negedge reset_sync_2) begin
         if (!reset_sync_2) begin
             period_count <= '0;
@@ -74,7 +75,7 @@ module mode_controller #(
             period_count <= period_count + 4'd1;
             ramp_rst     <= (period_count == 4'd15);
             wake         <= (period_count >= 4'd13);
-            min_burst    <= (period_count <= 4'd2);
+            min_burst    <= (period_count <= 4'd3);
         end
     end
 
