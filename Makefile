@@ -7,7 +7,7 @@ COSIM := build/cosim/mode_controller.vvp
 RTL := rtl/mode_controller.sv rtl/mode_controller_cosim.sv
 SIM_RUNS := build/signoff/tiarect.sim.rectifier/spec/rectifier
 
-.PHONY: all cosim test pytest signoff sim plots clean
+.PHONY: all cosim test pytest signoff sim plots crossings clean
 
 all: cosim
 
@@ -27,6 +27,14 @@ test: cosim pytest signoff
 
 sim: cosim
 	signoff sim signoff/tiarect.toml rectifier --corner tt --at rload=50,500
+
+# every block bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := $(shell awk -F'"' '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name/ {print $$2; bench = 0}' benches/crossings.toml)
+CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+crossings:
+	mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+		--out build/crossings/signoff | tee build/crossings/figures.txt
 
 # datasheet curves from the runs of make sim
 plots:
