@@ -154,12 +154,147 @@ dumped charge into C_C at every window (+3.65 mV at zero error), which drove bot
 to the rail, and that a clamp on both shifter outputs keeps the sampler from following AC to 0 V.
 Its off-loop gains only 5 to 10 mV an edge and was still 4 ns late and rising after 70 cycles, and
 an earlier run showed the comparator chattering during conduction once VC_OFF passed about 1.2 V,
-with no guard against it yet. Attempt 4 is therefore kept aside and the whole circuit runs the
-half side of attempt 3. The next step is more off-loop gain (a larger off-amplifier tail or a later
+with no guard against it yet. Attempt 4 was kept aside and the first whole circuit ran the half side of attempt 3. The second
+cut below takes up attempt 4's fixes. The next step is more off-loop gain (a larger off-amplifier tail or a later
 sample) with an upper limit on VC_OFF, and the off-edge lag that the clamp added (0.31 to 1.01 ns
 in benches/tracking.sp) must be understood first.
 
-## Run time of the whole circuit
+## Half side, second cut
+
+The second cut answers the review of the first whole circuit (rows D2, D3, D5, M3 and P1). Its
+figures come from `signoff sim` on the schematic with the half side's block benches at the corner
+named, and 20 fixed-seed samples where it says MC.
+
+| block | change |
+|---|---|
+| vc_follower (new) | complementary-input unity-gain follower, one per control voltage, 0.5 pF decoupling, about 3 uA; it drives the comparator's offset gates, so their channel charge no longer reaches C_C |
+| comparator | offset gates on the followers; AWAKE switches the two 6 uA branches; off device 18u/1u, coarse 1.1u/2u, fine 2u/0.8u, bound 0.5u/5u |
+| error_amp | transmission-gate cascode switches; AWAKE switches the tail and folding sinks; 2 uA tail under 3 uA sinks; pair wells on VO_CTL; bias lines fed with 1 uA |
+| level_shift | one gate line from a single diode per side, sinks 2u/8u, AWAKE switches at the sink drains |
+| halfside | 2u/8u bias split with a sixth output for the followers, AWAKE pin, the 3.8 fF kick on AC_OFF removed |
+| edge_logic | off-sample delay resistor 24 kohm, hold about 3 ns after GP |
+
+| bench, figure | tt | slow | fast |
+|---|---|---|---|
+| halfside_tran delay_on_ns / delay_off_ns, 70 cycles from empty | +0.51 / +1.96 | +0.45 / -1.84 | +0.82 / +1.43 |
+| halfside_tran edges to 90 % (on, off) | 14, 49 | 10, 24 | 31, 43 |
+| follower_dc range within 20 mV (V) | 0.075 to 1.6 | 0.045 to 1.6 | 0.10 to 1.6 |
+| halfside_wake current error 250 ns after AWAKE | -1.3 % | -1.7 % | -1.7 % |
+| halfside_wake kick on VC_ON / VC_OFF (mV) | 0.56 / 0.60 | 0.34 / 0.35 | 0.42 / 0.43 |
+| halfside_wake asleep / awake (uA) | 15 / 72 | 16 / 72 | 18 / 78 |
+| error_amp_gain gain, systematic offset, step per window at 100 mV | 81 dB, 0.01 mV, 43 mV | 82 dB, 0.04 mV, 40 mV | 81 dB, 0.00 mV, 46 mV |
+| comparator_offset coarse ratio at VC_OFF 0.4 / 0.7 V | 66 / 73 | 90 / 54 | 56 / 91 |
+| tracking shifted level (V), lag on / off (ns), current (uA) | 0.53, 0.62 / 0.88, 34 | 0.32, 0.73 / 0.94, 34 | 0.74, 0.62 / 0.90, 35 |
+
+Failures met on the way, with cause and fix:
+
+- Every half-side bench fell back to a transient operating point, which ignores .ic, because the
+  hold and control capacitors float at DC while their switches are open. A 100 Gohm shunt on
+  every node (`.option rshunt=1e11`, under 0.01 mV a cycle on C_C) lets them converge; 1 Tohm was
+  not enough.
+- With real GP edges the 3.8 fF kick on AC_OFF read as 16 mV of systematic offset. It was removed
+  and the off-sample moved later instead.
+- The window switches draw the cascode gates' charge from the bias lines at every edge, about
+  0.3 uA on average against a 0.5 uA feed. VBNC sagged to 0.93 V, the folding sinks fell into
+  triode and the gain per edge dropped to a fifth (-29 and +31 mV in halfside_dc). Each line is
+  now fed with 1 uA and the cascode gates are halved.
+- From empty capacitors VC_ON stuck near 0.2 V, below the range of the NMOS output cascode. VBNC
+  near 1.35 V puts the folding nodes near 0.45 V, so an empty C_C is pulled up.
+- With the tail equal to the sinks, the top mirror carried nothing while the on-sampler tracked
+  AC down to 0 V, and its gate slewed through the whole window. A 2 uA tail under 3 uA sinks keeps
+  a third of the mirror current at full imbalance.
+- With the pair wells on the tail, the tail slewed about 0.4 V after each on-hold. The wells are
+  on VO_CTL again.
+- Switching the followers off in sleep kicked VC_ON and VC_OFF by about 16 mV at wake-up, so the
+  followers stay biased in sleep.
+
+### Attempts at the offset row (halfside_dc, within 8 mV over 20 samples)
+
+| attempt | change | result |
+|---|---|---|
+| 1 | halfside_dc on the halfside cell, transmission gates, VBNC diode 8 um long | nominal tt -29.0 and +31.2 mV (VBNC sagged, sinks in triode) |
+| 2 | bias lines fed with 1 uA, 2u/2u cascodes, 2 uA tail, 4u/3u top mirror, wells on VO_CTL | nominal tt +2.45 and -2.44 mV |
+| 3 | the same, MC 20 | sigma 5.0 and 5.2 mV at tt (7 of 40 outside), 4.5 and 4.6 at slow (5 outside), 5.6 and 5.8 at fast (8 outside) |
+
+The on and off offsets of a sample correlate (0.62 at tt), so about 3.9 mV of sigma is the
+shifter pair, common to both paths, and about 3.1 mV each path's own sampler and amplifier. The
+budget of 1.8 mV needs shifter devices of several hundred um2, whose capacitance the 0.5 ns lag
+budget cannot carry in this topology. A different shifter is the next step, so the row stays
+open with these figures.
+
+### Attempts at the residual delays on halfside_tran
+
+| attempt | change | tt on / off (ns) | other corners |
+|---|---|---|---|
+| 5 | followers, transmission gates, VBNC diode 8 um | +2.22 / +2.42 (VC_ON stuck at 0.17 V) | |
+| 6 | VBNC 1.35 V, 1 uA bias feeds, wells on the tail | +2.23 / +1.86 (top mirror off in the window) | |
+| 7 | 2 uA tail, 4u/3u top mirror, wells on VO_CTL | +0.51 / +1.87 (VC_OFF at its floor) | |
+| 8 | off-sample resistor 25, 35, 52 kohm | +0.51 / +1.45, +0.50 / +0.79, +0.49 / -2.21 | slow at 35 kohm +0.44 / -2.34 |
+| 9 | off device 18u/1u, coarse 1.1u/2u, off-sample 24 kohm (committed) | +0.51 / +1.96 | slow +0.45 / -1.84, fast +0.82 / +1.43 |
+
+The on-loop settles within 1 ns at every corner. The off-loop is within 2 ns but not 1 ns, and at
+tt it has only 0.04 ns to spare. In the closed loop the shifted AC reads 10 to 18 mV high against
+the shifted VO through conduction, so the sample delay rather than the path offset sets where
+turn-off settles, and the off-delay moves steeply with it (+1.45 to -2.21 ns from 25 to 52 kohm).
+The cause of that dynamic shifter error is the next thing to find.
+
+## Control and power path, second cut
+
+Figures from `signoff sim signoff/tiarect.toml rectifier --corner C --at rload=R` on the schematic
+with the first half side, before the second cut was merged (runs R1 to R5).
+
+- The type-II network starts from benches/start.inc: D0 = 1.8 V / (R_L x 50 mA), the design's
+  nominal 1X current at typical drive, mapped through the nominal ramp (1 uA into 4.1 pF for 15
+  cycles above an 80 mV pedestal). It is the same at every corner. In R1 (tt, 50 ohm) EA moved
+  from 0.472 to 0.440 V over the run.
+- pwm_ea has a 1 Mohm over 2 Mohm divider and a smaller network (8.5 pF and 0.34 pF) for a loop
+  crossover near 40 kHz by hand. ea_loop gives 95.5, 96.7 and 94.0 degrees at tt, slow and fast.
+- The ramp resets onto a stiff pedestal (66 to 87 mV over corners) and its clamp was raised to
+  0.60 to 0.78 V. EA's floor is its follower's sink, within a few mV of 0 V, so it lies over 60 mV
+  below the pedestal.
+- The controller raises MIN_BURST for the four cycles after each RAMP_RST cycle, and zvs_driver
+  refuses to set GS while it is high. A skipped period is one in which EA stays below the pedestal,
+  so P stays high through RAMP_RST and the latch never clears. With MIN_BURST over three cycles a
+  burst started at the CLK1 edge inside the RAMP_RST cycle and lasted only 2.92 cycles, so it was
+  widened to four. In a 40-cycle tt run at 500 ohm V_O then reached 1.845 V after two bursts
+  back to back from the start.
+- AWAKE = NAND(GS, not WAKE) in zvs_driver. WAKE is high for counts 14 and 15, the RAMP_RST cycle
+  and the controller's reset, so the half sides wake two cycles before each ramp reset and sleep
+  when GS sets.
+- The start-up block gained a second tap (0.67 of V_O) and a twin detector. VO_LOW blocks the set
+  of the zvs latch below 1.56 V at tt, 1.65 V at slow and 1.48 V at fast, with no reference. The
+  start-up block draws 2.3 to 3.1 uA with it.
+- The power devices carry the estimate of their wiring in their widths (MN 8900 um, MP 16100 um,
+  MS 22700 um), so R_on plus wiring is unchanged and no milliohm resistor sits in the netlist.
+
+PCE at 500 ohm and the fast corner rose from 69.2 % to 74.7 % over three burst intervals (R5,
+computed outside the bench with the measurement's integral). The largest loss there is the tank
+current in MS through 0X (0.89 mW), then 1X conduction (0.75 mW), then control (0.37 mW). The
+minimum burst with skipping and the narrower power devices both contribute, and the runs do not
+separate them.
+
+Open in this part: the first CLK1 edge after a step into 0X is still lost (clock_first_edge), the
+recorded start-up from V_O = 0 was not built, and no bench prints EA's clamps yet.
+
+## Operating points
+
+| cause | fix |
+|---|---|
+| Off transistors leave stack nodes with no DC path, and gmin stepping failed | `.option rshunt=1e12` in the whole-circuit decks |
+| The tank floats at DC, its common mode set by microamps into the 1 Mohm bleeders | a nodeset of 0.38 V on the tank nodes |
+| The pedestal follower carried no current between resets, so its output floated | a 60 nA standing sink |
+| The first VO_LOW detector sat at its own threshold at V_O = 1.8 V | tap ratio 0.67 |
+| EA at 500 ohm started within a few mV of a ramp started on its pedestal, and the PWM comparator sat in its linear range | the ramp capacitor starts empty |
+| The error amplifiers' cascode bias lines have a second solution near a rail | nodesets of 1.35 V and 0.55 V on VBNC and VBPC |
+
+With these the first half side's whole circuit converged by dynamic gmin stepping at tt and fast,
+and still fell back to the transient operating point at slow. With the second-cut half side
+merged, the operating point falls back at tt as well: op-only runs with rshunt of 1e10 to 1e12,
+100 gmin and source steps, noopiter, and nodesets on STU, GP, OUT, EN, AWAKE and GS all failed
+gmin and source stepping. A transient start with uic stopped with 'timestep too small' at 50 ns.
+Review row D6 therefore stays open (whole_circuit_op in signoff/pending).
+
+## Run time of the whole circuit, first cut
 
 The whole circuit holds about 560 sg13_hv transistors, 45 rppd and 35 cap_cmim, with the mode
 controller in Icarus through d_cosim. XSPICE forces trtol to 1 when a deck has any A device, which
@@ -183,3 +318,53 @@ open. The cause of the slow corner's run time is not found yet. That CI run took
 against the 30 minutes aimed at. A later clean-clone run of the same decks ran about 40 % slower
 (the fast rectifier at 500 ohm took 27.5 minutes against 20), which would have put the typical run
 at 50 ohm near 49 minutes, so the rectifier's bound was kept at 60 minutes.
+
+## Run time of the whole circuit, second cut
+
+A whole-circuit run spends 80 to 85 % of its CPU time in device evaluation, about 7 ms for each
+Newton iteration of the roughly 600 PSP devices, so its cost is its Newton iterations, about 1800
+a carrier cycle at 50 ohm and tt, and neither the solver nor the print step. KLU removed the slow
+corner's fill-in, and the milliohm wiring is gone from the power stage. The figures below are
+single-thread runs of copies of signoff's run.sp at tt and 50 ohm with the one change named.
+
+| run | change | cycles | CPU s | points a cycle | rejected | iterations a point | result |
+|---|---|---|---|---|---|---|---|
+| m_tmax05 | TMAX 0.5 ns, KLU, rshunt | 4 | 65.5 | 412 | 15 % | 3.7 | ran |
+| f_base6 | TMAX 1 ns, KLU, rshunt | 6 | 111.7 | 310 | 24 % | 4.8 | ran |
+| b_tmax1 | TMAX 1 ns, KLU, no rshunt | 12 | 254 | 298 | 27 % | 9.8 | 'timestep too small' at 1.680 us, xdut.gp1 |
+| g_tmax2 | TMAX 2 ns | 6 | 35 | | | | 'timestep too small' at 203.7 ns, xdut.gp1 |
+| h_tmax3 | TMAX 3 ns | 6 | 55 | | | | 'timestep too small' at 355 ns |
+| a_itl4 | TMAX 2 ns, itl4 = 40 | 12 | 77 | | | | 'timestep too small' at 203.7 ns |
+| j_trap | TMAX 2 ns, trapezoidal | 4 | 56 | | | | 'timestep too small' at 579 ns |
+| k_rel1m | TMAX 2 ns, reltol 1e-3 | 4 | 64 | | | | 'timestep too small' at 430 ns |
+| l_noklu | TMAX 2 ns, sparse solver | 4 | 20 | | | | 'timestep too small' at 88.6 ns |
+| o_ihp2n | TMAX 2 ns, reltol 5e-3, vntol 5e-5 | 4 | 48 | | | | 'timestep too small' at 432 ns, tx3 |
+| r_noxs4_2n | TMAX 2 ns, controller replaced by fixed sources | 4 | 66.5 | 234 | 29 % | 5.4 | ran |
+| s_noxs4_3n | TMAX 3 ns, no XSPICE | 4 | 51 | | | | 'timestep too small' at 428 ns, tx3 |
+
+A larger TMAX cuts the points a cycle but raises the rejected share and the iterations a point
+about as much, and above 0.5 ns the runs stop with 'timestep too small' at a bridge edge (the
+first at 203.7 ns is the turn-off of MP1 with 3 mA flowing back into the tank). A 0.5 ns run went
+through the same edge with 0.2 ns steps, while the 2 ns run failed there at every step down to
+2.5e-21 s. We read this as the retry after a failed Newton iteration not starting from the last
+accepted point for the OSDI devices, which have no voltage limiting. That is inferred from the
+runs, not read in the ngspice source. The decks keep TMAX at 0.4 ns, given apart from the print
+step, because the fast run at 500 ohm stopped at 0.5 ns.
+
+Full runs with the first half side (signoff sim, schematic; the machine was shared with other
+runs, so the CPU time is the figure to trust):
+
+| run | corner, load | CPU min | points a cycle | rejected |
+|---|---|---|---|---|
+| R1 | tt, 50 ohm | 37.3 | 416 | 16.6 % |
+| R2 | tt, 500 ohm | 18.5 | 315 | 4.5 % |
+| R4 | slow, 50 ohm | 54.5 | 506 | 21.8 % |
+| R5 | fast, 500 ohm, TMAX 0.4 ns | 24.4 | 388 | 3.7 % |
+
+The 15 CPU-minute budget is missed by a factor of 2.5 to 3.6. What could close it is a device
+evaluation that costs less or a simulator whose Newton retry lets TMAX grow to 2 ns, and neither
+is in reach in this project, so the budget stays open (whole_circuit_runtime in
+signoff/pending). CI as configured makes nine whole-circuit runs (the 500 ohm runs are 200 cycles
+long) and 120 mismatch samples of halfside_dc, about 560 CPU-minutes. On the eight-core machine
+that is about 75 minutes of wall time, inside the 120 minutes that CI has but not on a two-core
+machine.
