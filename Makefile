@@ -7,7 +7,7 @@ COSIM := build/cosim/mode_controller.vvp
 RTL := rtl/mode_controller.sv rtl/mode_controller_cosim.sv
 SIM_RUNS := build/signoff/tiarect.sim.rectifier/spec/rectifier
 
-.PHONY: all cosim test pytest signoff sim plots clean
+.PHONY: all cosim layout test pytest signoff sim plots clean
 
 all: cosim
 
@@ -16,6 +16,10 @@ cosim: $(COSIM)
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s mode_controller_cosim -o $@ $(RTL)
+
+# drawn half side, GDS only under build/
+layout:
+	klayout -b -r layout/halfside.py
 
 pytest:
 	$(PYTHON) -m pytest

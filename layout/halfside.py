@@ -1,0 +1,678 @@
+"""Drawn half side of tiarect, from the SG13G2 PCells."""
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
+}
+
+# wiring pitch
+TRACK = 0.8
+WIRE = 0.3
+PAD = 0.4
+VIA = 0.19
+CHANNEL_MARGIN = 0.6
+CHANNEL_MIN = 3.4
+CAP_MARGIN = 2.6
+
+# spacing between neighbours in a row
+GAP_SAME_WELL = 0.6
+GAP_OTHER_WELL = 3.5
+GAP_CAP = 2.0
+GAP_RES = 1.5
+TAP_SPAN = 12.0
+WELL_MARGIN = 1.3
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer]).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+    def stack(self, x, y, bottom, top):
+        """Via stack at one point from metal level bottom to metal level top (1..4)."""
+        for level in range(bottom, top):
+            self.square("Via%d" % level, x, y, VIA)
+            if level > bottom:
+                self.square("Metal%d" % level, x, y, PAD)
+
+
+class Pin:
+    """A device terminal and the stub that takes it to its net's track."""
+
+    def __init__(self, net, x, y, stub):
+        self.net = net
+        self.x = x
+        self.y = y
+        self.stub = stub  # M2 down, M4 up, M5 or TM1 up from a MIM plate
+
+    @property
+    def up(self):
+        return self.stub != "M2"
+
+
+def shapes_of(layout, cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return []
+    return [shape.dbbox() for shape in cell.shapes(index).each()]
+
+
+class Device:
+    well = None
+
+    def __init__(self, name, nets):
+        self.name = name
+        self.nets = nets
+        self.pins = []
+        self.x = 0.0
+
+
+class Mos(Device):
+    def __init__(self, name, kind, nets, w, l, ng=1):
+        super().__init__(name, nets.split())
+        self.kind = kind
+        self.w, self.l, self.ng = w, l, ng
+        self.well = "sub" if kind == "n" else self.nets[3]
+
+    def make(self, canvas):
+        pcell = "nmosHV" if self.kind == "n" else "pmosHV"
+        self.cell = canvas.layout.create_cell(pcell, "SG13_dev", {
+            "w": "%gu" % self.w, "l": "%gu" % self.l, "ng": "%d" % self.ng})
+        self.height = self.w / self.ng
+        bbox = self.cell.dbbox()
+        self.left, self.right = bbox.left, bbox.right
+        self.bottom, self.top = bbox.bottom, max(bbox.top, self.height + 0.6)
+
+    def draw(self, canvas, x, y):
+        canvas.place(self.cell, x, y)
+        drain, gate, source = self.nets[:3]
+        ws = self.height
+        strips = sorted(b for b in shapes_of(canvas.layout, self.cell, "Metal1") if b.top > 0.5 * ws)
+        fingers = sorted(shapes_of(canvas.layout, self.cell, "GatPoly"), key=lambda b: b.left)
+
+        # source and drain strips, alternating
+        for i, strip in enumerate(strips):
+            cx = x + strip.center().x
+            canvas.box("Metal1", cx - 0.15, y, cx + 0.15, y + 0.3)
+            canvas.square("Via1", cx, y + 0.15, VIA)
+            self.pins.append(Pin(source if i % 2 == 0 else drain, cx, y + 0.15, "M2"))
+
+        # gate bar and contacts above the channel
+        gx1 = x + fingers[0].left
+        gx2 = x + fingers[-1].right
+        canvas.box("GatPoly", gx1, y + ws + 0.12, gx2, y + ws + 0.5)
+        for finger in fingers:
+            canvas.square("Cont", x + finger.center().x, y + ws + 0.34, 0.16)
+        gx = 0.5 * (gx1 + gx2)
+        mx1 = min(x + fingers[0].center().x - 0.13, gx - 0.25)
+        mx2 = max(x + fingers[-1].center().x + 0.13, gx + 0.25)
+        canvas.box("Metal1", mx1, y + ws + 0.23, mx2, y + ws + 0.47)
+        canvas.square("Metal2", gx, y + ws + 0.35, PAD)
+        canvas.stack(gx, y + ws + 0.35, 1, 4)
+        self.pins.append(Pin(gate, gx, y + ws + 0.35, "M4"))
+
+
+class Tap(Device):
+    def __init__(self, kind, net):
+        super().__init__("tap", [net])
+        self.kind = kind
+        self.well = "sub" if kind == "p" else net
+
+    def make(self, canvas):
+        pcell = "ptap1" if self.kind == "p" else "ntap1"
+        self.cell = canvas.layout.create_cell(pcell, "SG13_dev", {"w": "1u", "l": "1u"})
+        bbox = self.cell.dbbox()
+        self.left, self.right, self.bottom, self.top = bbox.left, bbox.right, bbox.bottom, bbox.top
+        if self.kind == "n":
+            # The kit grows a buried layer from any well wider than 3 um, 1 um inside its edge.
+            # Keep the tap's own nBuLay inside that, or their union leaves slivers (NBL.a).
+            self.left, self.right, self.bottom, self.top = -0.62, 1.0 + WELL_MARGIN, -WELL_MARGIN, 1.0 + WELL_MARGIN
+
+    def draw(self, canvas, x, y):
+        canvas.place(self.cell, x, y)
+        canvas.square("Via1", x + 0.5, y + 0.25, VIA)
+        self.pins.append(Pin(self.nets[0], x + 0.5, y + 0.25, "M2"))
+
+
+class Cap(Device):
+    def __init__(self, name, nets, w, l):
+        super().__init__(name, nets.split())
+        self.w, self.l = w, l
+
+    def make(self, canvas):
+        self.cell = canvas.layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % self.w, "l": "%gu" % self.l})
+        bbox = self.cell.dbbox()
+        self.left, self.right, self.bottom, self.top = bbox.left, bbox.right, bbox.bottom, bbox.top
+
+    def draw(self, canvas, x, y):
+        canvas.place(self.cell, x, y)
+        plate, bottom = self.nets
+        # The top plate leaves on a TopMetal1 strap over the whole plate, since the kit's plate
+        # of a small cap is narrower than TopMetal1 may be.
+        self.pins.append(Pin(bottom, x - 0.4, y + self.l + 0.4, "M5"))
+        self.pins.append(Pin(plate, x + 0.5 * self.w, y + 0.1, "TM1"))
+
+
+class Res(Device):
+    def __init__(self, name, nets, w, l, bends=0):
+        super().__init__(name, nets.split())
+        self.w, self.l, self.bends = w, l, bends
+
+    def make(self, canvas):
+        # Magic counts each bend as 2 w + ps of length, so the stripes are shortened to match.
+        stripe = round((self.l - (2 * self.w + 0.18) * self.bends) / (self.bends + 1), 2)
+        self.cell = canvas.layout.create_cell("rppd", "SG13_dev", {
+            "w": "%gu" % self.w, "l": "%gu" % stripe, "b": "%d" % self.bends, "ps": "0.18u"})
+        bbox = self.cell.dbbox()
+        self.left, self.right, self.bottom, self.top = bbox.left, bbox.right, bbox.bottom, bbox.top
+
+    def draw(self, canvas, x, y):
+        canvas.place(self.cell, x, y)
+        pads = sorted(shapes_of(canvas.layout, self.cell, "Metal1"), key=lambda b: (b.left, b.bottom))
+        middle = 0.5 * (self.bottom + self.top)
+        ends = [b for b in pads if b.height() < 0.5]
+        for net, pad in zip(self.nets[:2], ends):
+            cx, cy = x + pad.center().x, y + pad.center().y
+            canvas.square("Via1", cx, cy, VIA)
+            if cy < y + middle:
+                self.pins.append(Pin(net, cx, cy, "M2"))
+            else:
+                canvas.square("Metal2", cx, cy, PAD)
+                canvas.stack(cx, cy, 2, 4)
+                self.pins.append(Pin(net, cx, cy, "M4"))
+
+
+def nmos(name, nets, w, l, ng=1):
+    return Mos(name, "n", nets, w, l, ng)
+
+
+def pmos(name, nets, w, l, ng=1):
+    return Mos(name, "p", nets, w, l, ng)
+
+
+def dummy(kind, net, w, l):
+    """A shorted unit at the end of a matched array (LVS drops it)."""
+    return Mos("dummy", kind, " ".join([net] * 4), w, l)
+
+
+class Row:
+    def __init__(self, devices, kind="mos"):
+        self.devices = devices
+        self.kind = kind
+
+    def arrange(self, canvas, x0):
+        """Set x of every device left to right, adding body taps to MOS rows."""
+        placed = []
+        x = x0
+        last_tap = x0
+        for i, device in enumerate(self.devices):
+            device.make(canvas)
+            if placed:
+                previous = placed[-1]
+                if self.kind == "cap":
+                    gap = GAP_CAP
+                elif self.kind == "res":
+                    gap = GAP_RES
+                else:
+                    gap = GAP_SAME_WELL if previous.well == device.well else GAP_OTHER_WELL
+                x += gap
+            device.x = x - device.left
+            x = device.x + device.right
+            placed.append(device)
+            if self.kind != "mos":
+                continue
+            following = self.devices[i + 1] if i + 1 < len(self.devices) else None
+            if following is None or following.well != device.well or x - last_tap > TAP_SPAN:
+                tap = Tap("p" if device.kind == "n" else "n", "VSS" if device.kind == "n" else device.well)
+                tap.make(canvas)
+                x += GAP_SAME_WELL
+                tap.x = x - tap.left
+                x = tap.x + tap.right
+                placed.append(tap)
+                last_tap = x
+        self.placed = placed
+        self.left = x0
+        self.right = x
+        pad = 0.5 if self.kind == "mos" else 0.0
+        self.bottom = min(d.bottom for d in placed) - pad
+        self.top = max(d.top for d in placed) + pad
+
+    def draw(self, canvas, y):
+        for device in self.placed:
+            device.draw(canvas, device.x, y)
+        if self.kind != "mos":
+            return
+
+        # thick oxide over the whole row, wells merged per bulk net
+        canvas.box("ThickGateOx", self.left - 0.5, y + self.bottom + 0.1, self.right + 0.5, y + self.top - 0.1)
+        groups = []
+        for device in self.placed:
+            if device.well != "sub" and groups and groups[-1][0] == device.well:
+                groups[-1][1].append(device)
+            elif device.well != "sub":
+                groups.append((device.well, [device]))
+        for well, members in groups:
+            top = max(d.top for d in members) + 0.02
+            canvas.box("NWell", members[0].x + members[0].left, y - WELL_MARGIN,
+                       members[-1].x + members[-1].right, y + top)
+
+    @property
+    def pins(self):
+        return [pin for device in self.placed for pin in device.pins]
+
+
+def draw_stub(canvas, pin, track_y):
+    x, y = pin.x, pin.y
+    if pin.stub == "M2":
+        canvas.box("Metal2", x - WIRE / 2, track_y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        canvas.square("Via2", x, track_y, VIA)
+    elif pin.stub == "M4":
+        canvas.box("Metal4", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, track_y + WIRE / 2)
+        canvas.square("Via3", x, track_y, VIA)
+    elif pin.stub == "M5":
+        canvas.box("Metal5", x - 0.2, y - 0.3, x + 0.2, track_y + 0.2)
+        canvas.square("Via4", x, track_y, VIA)
+        canvas.square("Metal4", x, track_y, PAD)
+        canvas.square("Via3", x, track_y, VIA)
+    else:
+        canvas.box("TopMetal1", x - 0.82, y, x + 0.82, track_y + 0.82)
+        canvas.square("TopVia1", x, track_y, 0.42)
+        canvas.square("Metal5", x, track_y, 0.62)
+        canvas.square("Via4", x, track_y, VIA)
+        canvas.square("Metal4", x, track_y, PAD)
+        canvas.square("Via3", x, track_y, VIA)
+
+
+def build(name, rows, ports, path):
+    """Stack rows bottom to top with a routing channel below each, and write the GDS."""
+    canvas = Canvas(name)
+    for row in rows:
+        row.arrange(canvas, 0.0)
+
+    # channel k lies below row k and above row k-1; down pins use k, up pins k+1
+    channels = [dict() for _ in range(len(rows) + 1)]
+    for k, row in enumerate(rows):
+        for device in row.placed:
+            for net, up in device_nets(device):
+                channels[k + 1 if up else k].setdefault(net, None)
+    for channel in channels:
+        for i, net in enumerate(sorted(channel)):
+            channel[net] = i
+
+    # vertical positions
+    y = 0.0
+    channel_y = []
+    row_y = []
+    for k, channel in enumerate(channels):
+        # A TopMetal1 strap must stay 1.64 um clear of the next row's plates.
+        above = CAP_MARGIN if k < len(rows) and rows[k].kind == "cap" else CHANNEL_MARGIN
+        span = TRACK * max(len(channel) - 1, 0)
+        channel_y.append(y + CHANNEL_MARGIN)
+        y += max(CHANNEL_MIN, CHANNEL_MARGIN + span + above)
+        if k < len(rows):
+            row_y.append(y - rows[k].bottom)
+            y = row_y[-1] + rows[k].top
+    total_height = y
+
+    for row, ry in zip(rows, row_y):
+        row.draw(canvas, ry)
+
+    # trunks on Metal4 right of the rows, for nets in several channels and for ports
+    right = max(row.right for row in rows) + 2.0
+    spread = {}
+    for k, channel in enumerate(channels):
+        for net in channel:
+            spread.setdefault(net, []).append(k)
+    trunk_nets = sorted(net for net in spread if len(spread[net]) > 1 or net in ports)
+    trunk_x = {net: right + TRACK * i for i, net in enumerate(trunk_nets)}
+
+    # tracks and stubs
+    for k, channel in enumerate(channels):
+        pins = [pin for row_index in (k - 1, k) if 0 <= row_index < len(rows)
+                for pin in rows[row_index].pins if (pin.up and row_index == k - 1) or (not pin.up and row_index == k)]
+        for net, i in channel.items():
+            ty = channel_y[k] + TRACK * i
+            xs = [pin.x for pin in pins if pin.net == net]
+            if net in trunk_x:
+                xs.append(trunk_x[net])
+                canvas.square("Via3", trunk_x[net], ty, VIA)
+            canvas.box("Metal3", min(xs) - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2)
+            for pin in pins:
+                if pin.net == net:
+                    draw_stub(canvas, pin, ty)
+    for net, x in trunk_x.items():
+        ys = [channel_y[k] + TRACK * channels[k][net] for k in spread[net]]
+        top = max(ys) + WIRE / 2
+        if net in ports:
+            top = total_height
+        canvas.box("Metal4", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, top)
+        if net in ports:
+            canvas.box("Metal4.pin", x - WIRE / 2, top - 1.0, x + WIRE / 2, top)
+            canvas.label("Metal4.pin", net, x, top - 0.5)
+
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    canvas.layout.write(path)
+    width = trunk_x[trunk_nets[-1]] + 1.0 if trunk_nets else right
+    print("%s: %.1f x %.1f um, %d devices" % (name, width, total_height,
+                                             sum(1 for row in rows for d in row.placed if d.name != "tap")))
+    return canvas
+
+
+def device_nets(device):
+    """(net, up) of every pin a device will have once drawn, known before drawing."""
+    if isinstance(device, Mos):
+        drain, gate, source = device.nets[:3]
+        strips = device.ng + 1
+        result = [(source if i % 2 == 0 else drain, False) for i in range(strips)]
+        return result + [(gate, True)]
+    if isinstance(device, Tap):
+        return [(device.nets[0], False)]
+    if isinstance(device, Cap):
+        return [(device.nets[0], True), (device.nets[1], True)]
+    if isinstance(device, Res):
+        return [(device.nets[0], False), (device.nets[1], device.bends % 2 == 0)]
+    return []
+
+
+def scope(prefix, ports):
+    """Net names of one sub-block: ports map to the parent's nets, the rest get the prefix."""
+    def nets(names):
+        return " ".join(ports.get(name, prefix + "." + name) for name in names.split())
+    return nets
+
+
+RAILS = {"VO_CTL": "VO_CTL", "VSS": "VSS"}
+
+
+# sub-blocks
+
+def bias(n):
+    sinks = [
+        nmos("XMB", n("IB IB VSS VSS"), 2, 2),
+        nmos("XMBM", n("PBIAS IB VSS VSS"), 2, 2),
+    ]
+    sources = [
+        pmos("XMPD", n("PBIAS PBIAS VO_CTL VO_CTL"), 2, 2),
+        pmos("XMLA", n("IB_LSA PBIAS VO_CTL VO_CTL"), 2, 2),
+        pmos("XMLV", n("IB_LSV PBIAS VO_CTL VO_CTL"), 2, 2),
+        pmos("XMEN", n("IB_EAON PBIAS VO_CTL VO_CTL"), 2, 2),
+        pmos("XMEF", n("IB_EAOFF PBIAS VO_CTL VO_CTL"), 2, 2),
+        pmos("XMCP", n("IB_CMP PBIAS VO_CTL VO_CTL"), 2, 2),
+    ]
+    return sinks, sources
+
+
+def level_shifters(a, v):
+    """The AC and VO shifters side by side, device by device."""
+    signal = []
+    sinks = []
+    for n in (a, v):
+        signal.append(pmos("XMP", n("DROP DROP IN IN"), 60, 0.4, 4))
+    for n in (a, v):
+        signal.append(nmos("XMN", n("VO_CTL DROP OUT VSS"), 60, 0.45, 4))
+    for n in (a, v):
+        sinks.append(nmos("XMB", n("IB IB VSS VSS"), 2, 2))
+    for n in (a, v):
+        sinks.append(nmos("XMDS", n("DROP IB VSS VSS"), 10, 2, 5))
+    for n in (a, v):
+        sinks.append(nmos("XMFS", n("OUT IB VSS VSS"), 40, 2, 10))
+    return signal, sinks
+
+
+def sampler_switches(n):
+    return [
+        nmos("XSA", n("A CLK A_S VSS"), 16, 0.45, 2),
+        nmos("XSB", n("B CLK B_S VSS"), 16, 0.45, 2),
+    ]
+
+
+def hold_caps(on, off):
+    """Common-centroid square: each sampler's two caps sit on one diagonal."""
+    lower = [Cap("XCA", on("A_S VSS"), 11.5, 11.5), Cap("XCA", off("A_S VSS"), 11.5, 11.5)]
+    upper = [Cap("XCB", off("B_S VSS"), 11.5, 11.5), Cap("XCB", on("B_S VSS"), 11.5, 11.5)]
+    return lower, upper
+
+
+def error_amp(n):
+    sinks = [
+        nmos("XMB", n("IB IB VSS VSS"), 4, 12),
+        nmos("XMBP", n("VBP IB VSS VSS"), 2, 12),
+        nmos("XMBC", n("VBPC IB VSS VSS"), 2, 12),
+        nmos("XMFL", n("FOLDL IB VSS VSS"), 12, 12),
+        nmos("XMFR", n("FOLDR IB VSS VSS"), 12, 12),
+        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 40),
+    ]
+    cascodes = [
+        nmos("XMNCL", n("MIRROR VBNC FOLDL VSS"), 4, 4),
+        nmos("XMNCR", n("VC GNC FOLDR VSS"), 4, 4),
+        nmos("XMNCD", n("VO_CTL GNCD FOLDR VSS"), 4, 4),
+        nmos("XWI", n("WINB WIN VSS VSS"), 0.5, 0.45),
+        nmos("XSNP", n("VBNC WIN GNC VSS"), 0.5, 0.45),
+        nmos("XSNN", n("GNC WINB VSS VSS"), 0.5, 0.45),
+        nmos("XSPP", n("VBPC WIN GPC VSS"), 0.5, 0.45),
+        nmos("XDNP", n("VBNC WINB GNCD VSS"), 0.5, 0.45),
+        nmos("XDNN", n("GNCD WIN VSS VSS"), 0.5, 0.45),
+        nmos("XDPP", n("VBPC WINB GPCD VSS"), 0.5, 0.45),
+    ]
+    # input pair in units of 8 um, ABBA between shorted dummies
+    pair = [
+        dummy("p", n("TAIL"), 8, 3),
+        pmos("XM1", n("FOLDL INP TAIL TAIL"), 8, 3),
+        pmos("XM2", n("FOLDR INN TAIL TAIL"), 8, 3),
+        pmos("XM2", n("FOLDR INN TAIL TAIL"), 8, 3),
+        pmos("XM1", n("FOLDL INP TAIL TAIL"), 8, 3),
+        dummy("p", n("TAIL"), 8, 3),
+    ]
+    sources = [
+        pmos("XMT", n("TAIL VBP VO_CTL VO_CTL"), 6, 4),
+        pmos("XMPB", n("VBP VBP VO_CTL VO_CTL"), 1, 4),
+        pmos("XMBN", n("VBNC VBP VO_CTL VO_CTL"), 1, 4),
+        pmos("XMCP", n("VBPC VBPC VO_CTL VO_CTL"), 0.5, 6),
+        pmos("XMTL", n("TOPL MIRROR VO_CTL VO_CTL"), 4, 12),
+        pmos("XMTR", n("TOPR MIRROR VO_CTL VO_CTL"), 4, 12),
+        pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XSPN", n("GPC WIN VO_CTL VO_CTL"), 0.5, 0.4),
+        pmos("XDPN", n("GPCD WINB VO_CTL VO_CTL"), 0.5, 0.4),
+        pmos("XMPCL", n("MIRROR VBPC TOPL TOPL"), 4, 1),
+        pmos("XMPCR", n("VC GPC TOPR TOPR"), 4, 1),
+        pmos("XMPCD", n("VSS GPCD TOPR TOPR"), 4, 1),
+    ]
+    caps = [
+        Cap("XCC", n("VC VSS"), 25.8, 25.8),
+        Cap("XCBN", n("VBNC VSS"), 16, 16),
+        Cap("XCBP", n("VBPC VO_CTL"), 16, 16),
+    ]
+    return sinks + cascodes, pair + sources, caps
+
+
+def comparator(n):
+    sinks = [
+        nmos("XMB", n("IB IB VSS VSS"), 2, 2),
+        nmos("XMS1", n("GL IB VSS VSS"), 12, 2, 6),
+        nmos("XMS3", n("GR IB VSS VSS"), 12, 2, 6),
+        nmos("XMN4", n("Y Y VSS VSS"), 2, 0.45),
+        nmos("XMN5", n("X Y VSS VSS"), 2, 0.45),
+        nmos("XMCL", n("VO_CTL VO_CTL GR VSS"), 2, 0.45),
+        nmos("XI1N", n("XB X VSS VSS"), 0.5, 0.45),
+        nmos("XI2N", n("XS XB VSS VSS"), 1.5, 0.45),
+        nmos("XNAN", n("NX XS MID VSS"), 6, 0.45),
+        nmos("XNBN", n("MID EN VSS VSS"), 6, 0.45),
+        nmos("XI3N", n("OUT NX VSS VSS"), 12, 0.45, 2),
+    ]
+    # both pairs in units of 2 um, ABBA between shorted dummies
+    pairs = [
+        dummy("p", n("VO_CTL"), 2, 0.4),
+        pmos("XMP1", n("GL GL S1 VO_CTL"), 2, 0.4),
+        pmos("XMP2", n("X GL S2 VO_CTL"), 2, 0.4),
+        pmos("XMP2", n("X GL S2 VO_CTL"), 2, 0.4),
+        pmos("XMP1", n("GL GL S1 VO_CTL"), 2, 0.4),
+        dummy("p", n("VO_CTL"), 2, 0.4),
+        pmos("XMP3", n("GR GR S3 VO_CTL"), 2, 0.4),
+        pmos("XMP4", n("Y GR S4 VO_CTL"), 2, 0.4),
+        pmos("XMP4", n("Y GR S4 VO_CTL"), 2, 0.4),
+        pmos("XMP3", n("GR GR S3 VO_CTL"), 2, 0.4),
+        dummy("p", n("VO_CTL"), 2, 0.4),
+    ]
+    logic = [
+        pmos("XI1P", n("XB X VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XI2P", n("XS XB VO_CTL VO_CTL"), 3, 0.4),
+        pmos("XNAP", n("NX XS VO_CTL VO_CTL"), 6, 0.4),
+        pmos("XNBP", n("NX EN VO_CTL VO_CTL"), 6, 0.4),
+        pmos("XI3P", n("OUT NX VO_CTL VO_CTL"), 24, 0.4, 2),
+    ]
+    on_offset = [
+        pmos("XRB1", n("S1 VSS VO VO_CTL"), 0.5, 3),
+        pmos("XRB4", n("S4 VSS VO VO_CTL"), 0.5, 3),
+        pmos("XRF1", n("S1 VC_ON VO VO_CTL"), 2, 0.4),
+        pmos("XRF4", n("S4 VC_ON VO VO_CTL"), 2, 0.4),
+        pmos("XRC1", n("S1 VC_OFF VO VO_CTL"), 0.5, 1.5),
+        pmos("XRC4", n("S4 VC_OFF VO VO_CTL"), 0.5, 1.5),
+        pmos("XSW1", n("S1 S_ON VO VO_CTL"), 20, 0.4, 2),
+        pmos("XSW4", n("S4 S_ON VO VO_CTL"), 20, 0.4, 2),
+    ]
+    off_offset = [
+        pmos("XRO2", n("S2 VC_OFF AC VO_CTL"), 10, 0.4),
+        pmos("XRO3", n("S3 VC_OFF AC VO_CTL"), 10, 0.4),
+        pmos("XSW2", n("S2 S_OFF AC VO_CTL"), 20, 0.4, 2),
+        pmos("XSW3", n("S3 S_OFF AC VO_CTL"), 20, 0.4, 2),
+    ]
+    resistors = [
+        Res("XRB2", n("AC S2 VSS"), 1, 39, 1),
+        Res("XRB3", n("AC S3 VSS"), 1, 39, 1),
+    ]
+    return sinks, pairs + logic, on_offset + off_offset, resistors
+
+
+def edge_logic(n):
+    sinks = [
+        nmos("XN1", n("S_OFF GP VSS VSS"), 8, 0.45),
+        nmos("XN2", n("GP_DELAY GP_DELAY_RC VSS VSS"), 1, 0.45),
+        nmos("XN3", n("CLK_OFF GP_DELAY VSS VSS"), 3, 0.45),
+        nmos("XN4", n("CLK_OFF FREEZE VSS VSS"), 1, 0.45),
+        nmos("XN5", n("CLK_ON S_OFF VSS VSS"), 6, 0.45),
+        nmos("XN6", n("CLK_ON CLK_OFF VSS VSS"), 1, 0.45),
+        nmos("XN7", n("CLK_ON FREEZE VSS VSS"), 1, 0.45),
+        nmos("XN8", n("ON_DONE ON_TIMER VSS VSS"), 1, 0.45),
+        nmos("XN9", n("WIN_ON GP_DELAY VSS VSS"), 1, 0.45),
+        nmos("XN10", n("WIN_ON ON_DONE VSS VSS"), 0.5, 0.45),
+        nmos("XN11", n("WIN_ON EN_WAIT VSS VSS"), 0.5, 0.45),
+        nmos("XN12", n("S_ON OFF_TIMER VSS VSS"), 2, 0.45),
+        nmos("XN13", n("WIN_OFF CLK_OFF VSS VSS"), 1, 0.45),
+        nmos("XN14", n("WIN_OFF S_ON VSS VSS"), 0.5, 0.45),
+        nmos("XN15", n("WIN_OFF EN_WAIT VSS VSS"), 0.5, 0.45),
+        nmos("XN16", n("EN_B EN VSS VSS"), 0.5, 0.45),
+        nmos("XN17", n("EN_TIMER EN_B VSS VSS"), 1, 0.45),
+        nmos("XN18", n("EN_TIMER FREEZE VSS VSS"), 1, 0.45),
+        nmos("XN19", n("EN_WAIT EN_TIMER VSS VSS"), 0.5, 2),
+    ]
+    sources = [
+        pmos("XP1", n("S_OFF GP VO_CTL VO_CTL"), 16, 0.4, 2),
+        pmos("XP2", n("GP_DELAY GP_DELAY_RC VO_CTL VO_CTL"), 2, 0.4),
+        pmos("XP3", n("CLK_OFF_STACK FREEZE VO_CTL VO_CTL"), 8, 0.4),
+        pmos("XP4", n("CLK_OFF GP_DELAY CLK_OFF_STACK VO_CTL"), 8, 0.4),
+        pmos("XP5", n("CLK_ON_STACK1 FREEZE VO_CTL VO_CTL"), 2, 0.4),
+        pmos("XP6", n("CLK_ON_STACK2 CLK_OFF CLK_ON_STACK1 VO_CTL"), 2, 0.4),
+        pmos("XP7", n("CLK_ON S_OFF CLK_ON_STACK2 VO_CTL"), 2, 0.4),
+        pmos("XP8", n("ON_TIMER S_OFF VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XP9", n("ON_DONE ON_TIMER VO_CTL VO_CTL"), 0.5, 2),
+        pmos("XP10", n("WIN_ON_STACK1 EN_WAIT VO_CTL VO_CTL"), 1.5, 0.4),
+        pmos("XP11", n("WIN_ON_STACK2 ON_DONE WIN_ON_STACK1 VO_CTL"), 1.5, 0.4),
+        pmos("XP12", n("WIN_ON GP_DELAY WIN_ON_STACK2 VO_CTL"), 1.5, 0.4),
+        pmos("XP13", n("OFF_TIMER GP_DELAY VO_CTL VO_CTL"), 2, 0.4),
+        pmos("XP14", n("S_ON OFF_TIMER VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XP15", n("WIN_OFF_STACK1 EN_WAIT VO_CTL VO_CTL"), 1.5, 0.4),
+        pmos("XP16", n("WIN_OFF_STACK2 S_ON WIN_OFF_STACK1 VO_CTL"), 1.5, 0.4),
+        pmos("XP17", n("WIN_OFF CLK_OFF WIN_OFF_STACK2 VO_CTL"), 1.5, 0.4),
+        pmos("XP18", n("EN_B EN VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XP19", n("EN_WAIT EN_TIMER VO_CTL VO_CTL"), 1, 0.4),
+    ]
+    resistors = [
+        Res("XR1", n("S_OFF GP_DELAY_RC VSS"), 0.5, 29, 1),
+        Res("XR2", n("GP_DELAY ON_TIMER VSS"), 0.5, 520, 25),
+        Res("XR3", n("S_OFF OFF_TIMER VSS"), 0.5, 520, 25),
+        Res("XR4", n("EN EN_TIMER VSS"), 0.5, 1230, 59),
+    ]
+    caps = [
+        Cap("XC4", n("EN_TIMER VSS"), 14.1, 14.1),
+        Cap("XC2", n("ON_TIMER VSS"), 8.2, 8.2),
+        Cap("XC3", n("OFF_TIMER VSS"), 8.2, 8.2),
+        Cap("XC1", n("GP_DELAY_RC VSS"), 4.5, 4.5),
+    ]
+    return sinks, sources, resistors, caps
+
+
+PORTS = "AC VO GP EN FREEZE OUT VC_ON VC_OFF IB VO_CTL VSS".split()
+
+
+def floorplan():
+    """Rows from the bottom: capacitors, samplers and shifters, amplifiers, comparator, edge logic."""
+    top = scope("", {name: name for name in PORTS + ["AC_LS", "VO_LS", "CLK_ON", "CLK_OFF", "AC_ON", "VO_ON",
+                                                      "AC_OFF", "VO_OFF", "WIN_ON", "WIN_OFF", "S_ON", "S_OFF",
+                                                      "IB_LSA", "IB_LSV", "IB_EAON", "IB_EAOFF", "IB_CMP",
+                                                      "PBIAS"]})
+    sampler_on = scope("XSON", dict(RAILS, A="AC_LS", B="VO_LS", CLK="CLK_ON", A_S="AC_ON", B_S="VO_ON"))
+    sampler_off = scope("XSOFF", dict(RAILS, A="AC_LS", B="VO_LS", CLK="CLK_OFF", A_S="AC_OFF", B_S="VO_OFF"))
+    shifter_ac = scope("XLSA", dict(RAILS, IN="AC", OUT="AC_LS", IB="IB_LSA"))
+    shifter_vo = scope("XLSV", dict(RAILS, IN="VO", OUT="VO_LS", IB="IB_LSV"))
+    amp_on = scope("XEON", dict(RAILS, INP="AC_ON", INN="VO_ON", WIN="WIN_ON", VC="VC_ON", IB="IB_EAON"))
+    amp_off = scope("XEOFF", dict(RAILS, INP="VO_OFF", INN="AC_OFF", WIN="WIN_OFF", VC="VC_OFF", IB="IB_EAOFF"))
+    comp = scope("XCMP", dict(RAILS, AC="AC", VO="VO", VC_ON="VC_ON", VC_OFF="VC_OFF", S_ON="S_ON",
+                              S_OFF="S_OFF", EN="EN", IB="IB_CMP", OUT="OUT"))
+    edges = scope("XEL", dict(RAILS, GP="GP", EN="EN", CLK_ON="CLK_ON", CLK_OFF="CLK_OFF", WIN_ON="WIN_ON",
+                              WIN_OFF="WIN_OFF", S_ON="S_ON", S_OFF="S_OFF", FREEZE="FREEZE"))
+
+    bias_sinks, bias_sources = bias(top)
+    shifter_signal, shifter_sinks = level_shifters(shifter_ac, shifter_vo)
+    lower_holds, upper_holds = hold_caps(sampler_on, sampler_off)
+    on_sinks, on_sources, on_caps = error_amp(amp_on)
+    off_sinks, off_sources, off_caps = error_amp(amp_off)
+    comp_sinks, comp_sources, comp_offsets, comp_resistors = comparator(comp)
+    edge_sinks, edge_sources, edge_resistors, edge_caps = edge_logic(edges)
+
+    return [
+        Row(lower_holds + on_caps + off_caps, "cap"),
+        Row(upper_holds + [Cap("XCK", top("WIN_OFF AC_OFF"), 1.6, 1.6)] + edge_caps, "cap"),
+        Row(sampler_switches(sampler_on) + sampler_switches(sampler_off) + bias_sinks),
+        Row(shifter_signal),
+        Row(shifter_sinks + bias_sources),
+        Row(on_sinks),
+        Row(on_sources),
+        Row(off_sinks),
+        Row(off_sources),
+        Row(comp_resistors + edge_resistors, "res"),
+        Row(comp_sinks),
+        Row(comp_sources),
+        Row(comp_offsets),
+        Row(edge_sinks),
+        Row(edge_sources),
+    ]
+
+
+if __name__ == "__main__":
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    build("halfside", floorplan(), PORTS, os.path.join(root, "build", "layout", "halfside.gds"))
