@@ -342,43 +342,72 @@ def build(name, rows, ports, path):
     for row, ry in zip(rows, row_y):
         row.draw(canvas, ry)
 
-    # trunks on Metal4 right of the rows, for nets in several channels and for ports
-    right = max(row.right for row in rows) + 2.0
+    channel_pins = [[] for _ in channels]
+    for k, row in enumerate(rows):
+        for pin in row.pins:
+            channel_pins[k + 1 if pin.up else k].append(pin)
+
+    def track_y(k, net):
+        return channel_y[k] + TRACK * channels[k][net]
+
+    # Metal4 taken by gate stubs and by the pads of the capacitor stacks
+    taken = []
+    for k, pins in enumerate(channel_pins):
+        for pin in pins:
+            if pin.stub == "M4":
+                taken.append((pin.x, pin.y - 0.2, track_y(k, pin.net) + 0.2, WIRE / 2))
+            elif pin.stub != "M2":
+                taken.append((pin.x, track_y(k, pin.net) - 0.2, track_y(k, pin.net) + 0.2, PAD / 2))
+
+    # Metal4 trunks for nets in several channels, each in the free column nearest its pins
     spread = {}
     for k, channel in enumerate(channels):
         for net in channel:
             spread.setdefault(net, []).append(k)
-    trunk_nets = sorted(net for net in spread if len(spread[net]) > 1 or net in ports)
-    trunk_x = {net: right + TRACK * i for i, net in enumerate(trunk_nets)}
+    trunk_nets = sorted((net for net in spread if len(spread[net]) > 1),
+                        key=lambda net: (spread[net][0] - spread[net][-1], net))
+    trunk_x = {}
+    for net in trunk_nets:
+        ys = [track_y(k, net) for k in spread[net]]
+        y1, y2 = min(ys) - WIRE, max(ys) + WIRE
+        xs = sorted(pin.x for k in spread[net] for pin in channel_pins[k] if pin.net == net)
+        home = xs[len(xs) // 2]
+        near = [item for item in taken if item[1] < y2 and item[2] > y1]
+        step = 0
+        while True:
+            x = home + (step + 1) // 2 * TRACK / 2 * (1 if step % 2 else -1)
+            if all(abs(x - other) >= WIRE / 2 + half + 0.25 for other, _, _, half in near):
+                break
+            step += 1
+        trunk_x[net] = x
+        taken.append((x, y1, y2, WIRE / 2))
+        canvas.box("Metal4", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
 
     # tracks and stubs
+    labelled = set()
     for k, channel in enumerate(channels):
-        pins = [pin for row_index in (k - 1, k) if 0 <= row_index < len(rows)
-                for pin in rows[row_index].pins if (pin.up and row_index == k - 1) or (not pin.up and row_index == k)]
-        for net, i in channel.items():
-            ty = channel_y[k] + TRACK * i
-            xs = [pin.x for pin in pins if pin.net == net]
+        for net in channel:
+            ty = track_y(k, net)
+            xs = [pin.x for pin in channel_pins[k] if pin.net == net]
             if net in trunk_x:
                 xs.append(trunk_x[net])
                 canvas.square("Via3", trunk_x[net], ty, VIA)
-            canvas.box("Metal3", min(xs) - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2)
-            for pin in pins:
+            # at least 0.6 um long, for the minimum area of Metal3
+            x1, x2 = min(xs) - WIRE / 2, max(max(xs) + WIRE / 2, min(xs) + 0.45)
+            canvas.box("Metal3", x1, ty - WIRE / 2, x2, ty + WIRE / 2)
+            for pin in channel_pins[k]:
                 if pin.net == net:
                     draw_stub(canvas, pin, ty)
-    for net, x in trunk_x.items():
-        ys = [channel_y[k] + TRACK * channels[k][net] for k in spread[net]]
-        top = max(ys) + WIRE / 2
-        if net in ports:
-            top = total_height
-        canvas.box("Metal4", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, top)
-        if net in ports:
-            canvas.box("Metal4.pin", x - WIRE / 2, top - 1.0, x + WIRE / 2, top)
-            canvas.label("Metal4.pin", net, x, top - 0.5)
+            if net in ports and net not in labelled:
+                labelled.add(net)
+                canvas.square("Metal3.pin", min(xs), ty, WIRE)
+                canvas.label("Metal3.pin", net, min(xs), ty)
+    right = max([row.right for row in rows] + [x + WIRE / 2 for x in trunk_x.values()])
+    left = min([0.0] + [x - WIRE / 2 for x in trunk_x.values()])
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     canvas.layout.write(path)
-    width = trunk_x[trunk_nets[-1]] + 1.0 if trunk_nets else right
-    print("%s: %.1f x %.1f um, %d devices" % (name, width, total_height,
+    print("%s: %.1f x %.1f um, %d devices" % (name, right - left, total_height,
                                              sum(1 for row in rows for d in row.placed if d.name != "tap")))
     return canvas
 
@@ -630,7 +659,7 @@ PORTS = "AC VO GP EN FREEZE OUT VC_ON VC_OFF IB VO_CTL VSS".split()
 
 
 def floorplan():
-    """Rows from the bottom: capacitors, samplers and shifters, amplifiers, comparator, edge logic."""
+    """Rows from the bottom: on amplifier, samplers and shifters, off amplifier, comparator, edge logic."""
     top = scope("", {name: name for name in PORTS + ["AC_LS", "VO_LS", "CLK_ON", "CLK_OFF", "AC_ON", "VO_ON",
                                                       "AC_OFF", "VO_OFF", "WIN_ON", "WIN_OFF", "S_ON", "S_OFF",
                                                       "IB_LSA", "IB_LSV", "IB_EAON", "IB_EAOFF", "IB_CMP",
@@ -655,19 +684,23 @@ def floorplan():
     edge_sinks, edge_sources, edge_resistors, edge_caps = edge_logic(edges)
 
     return [
-        Row(lower_holds + on_caps + off_caps, "cap"),
-        Row(upper_holds + [Cap("XCK", top("WIN_OFF AC_OFF"), 1.6, 1.6)] + edge_caps, "cap"),
+        Row(on_caps, "cap"),
+        Row(on_sinks),
+        Row(on_sources),
+        Row(lower_holds + [Cap("XCK", top("WIN_OFF AC_OFF"), 1.6, 1.6)], "cap"),
+        Row(upper_holds, "cap"),
         Row(sampler_switches(sampler_on) + sampler_switches(sampler_off) + bias_sinks),
         Row(shifter_signal),
         Row(shifter_sinks + bias_sources),
-        Row(on_sinks),
-        Row(on_sources),
-        Row(off_sinks),
         Row(off_sources),
-        Row(comp_resistors + edge_resistors, "res"),
+        Row(off_sinks),
+        Row(off_caps, "cap"),
+        Row(comp_resistors, "res"),
         Row(comp_sinks),
         Row(comp_sources),
         Row(comp_offsets),
+        Row(edge_caps, "cap"),
+        Row(edge_resistors, "res"),
         Row(edge_sinks),
         Row(edge_sources),
     ]
