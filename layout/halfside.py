@@ -61,6 +61,32 @@ class Canvas:
                 self.square("Metal%d" % level, x, y, PAD)
 
 
+class Recorder(Canvas):
+    """Shapes of one row drawn at y = 0, replayed once the row's height in the stack is known."""
+
+    def __init__(self, canvas):
+        self.layout = canvas.layout
+        self.items = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.items.append((layer, x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        raise NotImplementedError
+
+    def place(self, cell, x, y):
+        self.items.append((cell, x, y))
+
+    def replay(self, canvas, dy):
+        for item in self.items:
+            if isinstance(item[0], str):
+                layer, x1, y1, x2, y2 = item
+                canvas.box(layer, x1, y1 + dy, x2, y2 + dy)
+            else:
+                cell, x, y = item
+                canvas.place(cell, x, y + dy)
+
+
 class Pin:
     """A device terminal and the stub that takes it to its net's track."""
 
@@ -262,24 +288,33 @@ class Row:
         self.bottom = min(d.bottom for d in placed) - pad
         self.top = max(d.top for d in placed) + pad
 
-    def draw(self, canvas, y):
+        self.record(canvas)
+
+    def record(self, canvas):
+        shapes = Recorder(canvas)
         for device in self.placed:
-            device.draw(canvas, device.x, y)
+            device.draw(shapes, device.x, 0.0)
+        self.shapes = shapes
         if self.kind != "mos":
             return
 
         # thick oxide over the whole row, wells merged per bulk net
-        canvas.box("ThickGateOx", self.left - 0.5, y + self.bottom + 0.1, self.right + 0.5, y + self.top - 0.1)
+        shapes.box("ThickGateOx", self.left - 0.5, self.bottom + 0.1, self.right + 0.5, self.top - 0.1)
         groups = []
         for device in self.placed:
-            if device.well != "sub" and groups and groups[-1][0] == device.well:
+            if device.well not in ("sub", None) and groups and groups[-1][0] == device.well:
                 groups[-1][1].append(device)
-            elif device.well != "sub":
+            elif device.well not in ("sub", None):
                 groups.append((device.well, [device]))
         for well, members in groups:
             top = max(d.top for d in members) + 0.02
-            canvas.box("NWell", members[0].x + members[0].left, y - WELL_MARGIN,
-                       members[-1].x + members[-1].right, y + top)
+            shapes.box("NWell", members[0].x + members[0].left, -WELL_MARGIN,
+                       members[-1].x + members[-1].right, top)
+
+    def draw(self, canvas, y):
+        self.shapes.replay(canvas, y)
+        for pin in self.pins:
+            pin.y += y
 
     @property
     def pins(self):
@@ -314,26 +349,80 @@ def build(name, rows, ports, path):
     for row in rows:
         row.arrange(canvas, 0.0)
 
-    # channel k lies below row k and above row k-1; down pins use k, up pins k+1
-    channels = [dict() for _ in range(len(rows) + 1)]
+    # channel k lies below row k, so down pins use channel k and up pins channel k + 1
+    channel_pins = [[] for _ in range(len(rows) + 1)]
     for k, row in enumerate(rows):
-        for device in row.placed:
-            for net, up in device_nets(device):
-                channels[k + 1 if up else k].setdefault(net, None)
-    for channel in channels:
-        for i, net in enumerate(sorted(channel)):
-            channel[net] = i
+        for pin in row.pins:
+            channel_pins[k + 1 if pin.up else k].append(pin)
+    spread = {}
+    for k, pins in enumerate(channel_pins):
+        for pin in pins:
+            if k not in spread.setdefault(pin.net, []):
+                spread[pin.net].append(k)
+
+    # Metal4 in use, by x and by levels (channel k is level 2k, row k level 2k + 1)
+    taken = []
+    for k, pins in enumerate(channel_pins):
+        for pin in pins:
+            if pin.stub == "M4":
+                taken.append((pin.x, 2 * k - 1, 2 * k, WIRE / 2))
+            elif pin.stub != "M2":
+                taken.append((pin.x, 2 * k, 2 * k, PAD / 2))
+
+    # Metal4 trunks for nets in several channels, each in the free column nearest its pins
+    trunk_nets = sorted((net for net in spread if len(spread[net]) > 1),
+                        key=lambda net: (min(spread[net]) - max(spread[net]), net))
+    trunk_x = {}
+    for net in trunk_nets:
+        low, high = 2 * min(spread[net]), 2 * max(spread[net])
+        xs = sorted(pin.x for k in spread[net] for pin in channel_pins[k] if pin.net == net)
+        home = xs[len(xs) // 2]
+        near = [item for item in taken if item[1] <= high and item[2] >= low]
+        step = 0
+        while True:
+            x = home + (step + 1) // 2 * TRACK / 2 * (1 if step % 2 else -1)
+            if all(abs(x - other) >= WIRE / 2 + half + 0.25 for other, _, _, half in near):
+                break
+            step += 1
+        trunk_x[net] = x
+        taken.append((x, low, high, WIRE / 2))
+
+    # Metal3 tracks, shared by nets whose spans do not overlap
+    spans = []
+    tracks = []
+    for k, pins in enumerate(channel_pins):
+        span = {}
+        for pin in pins:
+            span.setdefault(pin.net, []).append(pin.x)
+        for net in span:
+            if net in trunk_x:
+                span[net].append(trunk_x[net])
+            x1 = min(span[net]) - WIRE / 2
+            # at least 0.6 um long, for the minimum area of Metal3
+            span[net] = (x1, max(max(span[net]) + WIRE / 2, x1 + 0.6))
+        ends = []
+        track = {}
+        for net in sorted(span, key=lambda net: (span[net][0], net)):
+            free = [i for i, end in enumerate(ends) if end + 0.6 <= span[net][0]]
+            if free:
+                track[net] = free[0]
+                ends[free[0]] = span[net][1]
+            else:
+                track[net] = len(ends)
+                ends.append(span[net][1])
+        spans.append(span)
+        tracks.append(track)
 
     # vertical positions
     y = 0.0
     channel_y = []
     row_y = []
-    for k, channel in enumerate(channels):
+    for k, track in enumerate(tracks):
         # A TopMetal1 strap must stay 1.64 um clear of the next row's plates.
         above = CAP_MARGIN if k < len(rows) and rows[k].kind == "cap" else CHANNEL_MARGIN
-        span = TRACK * max(len(channel) - 1, 0)
+        used = TRACK * (max(track.values()) if track else 0)
         channel_y.append(y + CHANNEL_MARGIN)
-        y += max(CHANNEL_MIN, CHANNEL_MARGIN + span + above)
+        y += max(CHANNEL_MIN, CHANNEL_MARGIN + used + above)
         if k < len(rows):
             row_y.append(y - rows[k].bottom)
             y = row_y[-1] + rows[k].top
@@ -342,90 +431,35 @@ def build(name, rows, ports, path):
     for row, ry in zip(rows, row_y):
         row.draw(canvas, ry)
 
-    channel_pins = [[] for _ in channels]
-    for k, row in enumerate(rows):
-        for pin in row.pins:
-            channel_pins[k + 1 if pin.up else k].append(pin)
-
     def track_y(k, net):
-        return channel_y[k] + TRACK * channels[k][net]
+        return channel_y[k] + TRACK * tracks[k][net]
 
-    # Metal4 taken by gate stubs and by the pads of the capacitor stacks
-    taken = []
-    for k, pins in enumerate(channel_pins):
-        for pin in pins:
-            if pin.stub == "M4":
-                taken.append((pin.x, pin.y - 0.2, track_y(k, pin.net) + 0.2, WIRE / 2))
-            elif pin.stub != "M2":
-                taken.append((pin.x, track_y(k, pin.net) - 0.2, track_y(k, pin.net) + 0.2, PAD / 2))
-
-    # Metal4 trunks for nets in several channels, each in the free column nearest its pins
-    spread = {}
-    for k, channel in enumerate(channels):
-        for net in channel:
-            spread.setdefault(net, []).append(k)
-    trunk_nets = sorted((net for net in spread if len(spread[net]) > 1),
-                        key=lambda net: (spread[net][0] - spread[net][-1], net))
-    trunk_x = {}
-    for net in trunk_nets:
+    for net, x in trunk_x.items():
         ys = [track_y(k, net) for k in spread[net]]
-        y1, y2 = min(ys) - WIRE, max(ys) + WIRE
-        xs = sorted(pin.x for k in spread[net] for pin in channel_pins[k] if pin.net == net)
-        home = xs[len(xs) // 2]
-        near = [item for item in taken if item[1] < y2 and item[2] > y1]
-        step = 0
-        while True:
-            x = home + (step + 1) // 2 * TRACK / 2 * (1 if step % 2 else -1)
-            if all(abs(x - other) >= WIRE / 2 + half + 0.25 for other, _, _, half in near):
-                break
-            step += 1
-        trunk_x[net] = x
-        taken.append((x, y1, y2, WIRE / 2))
         canvas.box("Metal4", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
 
-    # tracks and stubs
+    # tracks, stubs and port labels
     labelled = set()
-    for k, channel in enumerate(channels):
-        for net in channel:
+    for k, pins in enumerate(channel_pins):
+        for net, (x1, x2) in spans[k].items():
             ty = track_y(k, net)
-            xs = [pin.x for pin in channel_pins[k] if pin.net == net]
-            if net in trunk_x:
-                xs.append(trunk_x[net])
-                canvas.square("Via3", trunk_x[net], ty, VIA)
-            # at least 0.6 um long, for the minimum area of Metal3
-            x1, x2 = min(xs) - WIRE / 2, max(max(xs) + WIRE / 2, min(xs) + 0.45)
             canvas.box("Metal3", x1, ty - WIRE / 2, x2, ty + WIRE / 2)
-            for pin in channel_pins[k]:
-                if pin.net == net:
-                    draw_stub(canvas, pin, ty)
+            if net in trunk_x:
+                canvas.square("Via3", trunk_x[net], ty, VIA)
             if net in ports and net not in labelled:
                 labelled.add(net)
-                canvas.square("Metal3.pin", min(xs), ty, WIRE)
-                canvas.label("Metal3.pin", net, min(xs), ty)
+                canvas.square("Metal3.pin", x1 + WIRE / 2, ty, WIRE)
+                canvas.label("Metal3.pin", net, x1 + WIRE / 2, ty)
+        for pin in pins:
+            draw_stub(canvas, pin, track_y(k, pin.net))
+
     right = max([row.right for row in rows] + [x + WIRE / 2 for x in trunk_x.values()])
     left = min([0.0] + [x - WIRE / 2 for x in trunk_x.values()])
-
     os.makedirs(os.path.dirname(path), exist_ok=True)
     canvas.layout.write(path)
     print("%s: %.1f x %.1f um, %d devices" % (name, right - left, total_height,
                                              sum(1 for row in rows for d in row.placed if d.name != "tap")))
     return canvas
-
-
-def device_nets(device):
-    """(net, up) of every pin a device will have once drawn, known before drawing."""
-    if isinstance(device, Mos):
-        drain, gate, source = device.nets[:3]
-        strips = device.ng + 1
-        result = [(source if i % 2 == 0 else drain, False) for i in range(strips)]
-        return result + [(gate, True)]
-    if isinstance(device, Tap):
-        return [(device.nets[0], False)]
-    if isinstance(device, Cap):
-        return [(device.nets[0], True), (device.nets[1], True)]
-    if isinstance(device, Res):
-        return [(device.nets[0], False), (device.nets[1], device.bends % 2 == 0)]
-    return []
 
 
 def scope(prefix, ports):
@@ -647,10 +681,10 @@ def edge_logic(n):
         Res("XR4", n("EN EN_TIMER VSS"), 0.5, 1230, 59),
     ]
     caps = [
-        Cap("XC4", n("EN_TIMER VSS"), 14.1, 14.1),
+        Cap("XC1", n("GP_DELAY_RC VSS"), 4.5, 4.5),
         Cap("XC2", n("ON_TIMER VSS"), 8.2, 8.2),
         Cap("XC3", n("OFF_TIMER VSS"), 8.2, 8.2),
-        Cap("XC1", n("GP_DELAY_RC VSS"), 4.5, 4.5),
+        Cap("XC4", n("EN_TIMER VSS"), 14.1, 14.1),
     ]
     return sinks, sources, resistors, caps
 
