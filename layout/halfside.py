@@ -31,6 +31,7 @@ GAP_OTHER_WELL = 3.5
 GAP_CAP = 2.0
 GAP_RES = 1.5
 TAP_SPAN = 12.0
+SPLIT_GAP = 6.0
 WELL_MARGIN = 1.3
 
 
@@ -246,31 +247,62 @@ def dummy(kind, net, w, l):
     return Mos("dummy", kind, " ".join([net] * 4), w, l)
 
 
-class Row:
-    def __init__(self, devices, kind="mos"):
-        self.devices = devices
-        self.kind = kind
+class Split(Device):
+    """Start of a row's right-hand column, aligned over all rows."""
 
-    def arrange(self, canvas, x0):
-        """Set x of every device left to right, adding body taps to MOS rows."""
+    def __init__(self):
+        super().__init__("split", [])
+        self.at = 0.0
+
+
+def spacing(previous, device):
+    kinds = (type(previous), type(device))
+    if Cap in kinds:
+        return GAP_CAP
+    if Res in kinds:
+        return GAP_RES
+    return GAP_SAME_WELL if previous.well == device.well else GAP_OTHER_WELL
+
+
+class Row:
+    def __init__(self, *groups):
+        self.devices = [device for group in groups for device in group]
+        self.made = False
+
+    def arrange(self, canvas):
+        """Set x of every device left to right, adding body taps beside the transistors."""
+        if not self.made:
+            for device in self.devices:
+                if not isinstance(device, Split):
+                    device.make(canvas)
+            self.made = True
         placed = []
-        x = x0
-        last_tap = x0
+        x = 0.0
+        last_tap = 0.0
+        self.split = None
         for i, device in enumerate(self.devices):
-            device.make(canvas)
-            if placed:
-                previous = placed[-1]
-                if self.kind == "cap":
-                    gap = GAP_CAP
-                elif self.kind == "res":
-                    gap = GAP_RES
-                else:
-                    gap = GAP_SAME_WELL if previous.well == device.well else GAP_OTHER_WELL
-                x += gap
+            if isinstance(device, Split):
+                self.split = x
+                x = max(x + GAP_OTHER_WELL, device.at) if placed else device.at
+                last_tap = x
+                placed.append(None)
+                continue
+            if isinstance(device, Mos) and (not placed or placed[-1] is None or placed[-1].well != device.well):
+                # a tap on each side of a run keeps every diffusion within 20 um of one (LU.a, LU.b)
+                if placed and placed[-1] is not None:
+                    x += spacing(placed[-1], device)
+                tap = Tap("p" if device.kind == "n" else "n", "VSS" if device.kind == "n" else device.well)
+                tap.make(canvas)
+                tap.x = x - tap.left
+                x = tap.x + tap.right + GAP_SAME_WELL
+                placed.append(tap)
+                last_tap = x
+            elif placed and placed[-1] is not None:
+                x += spacing(placed[-1], device)
             device.x = x - device.left
             x = device.x + device.right
             placed.append(device)
-            if self.kind != "mos":
+            if not isinstance(device, Mos):
                 continue
             following = self.devices[i + 1] if i + 1 < len(self.devices) else None
             if following is None or following.well != device.well or x - last_tap > TAP_SPAN:
@@ -281,32 +313,43 @@ class Row:
                 x = tap.x + tap.right
                 placed.append(tap)
                 last_tap = x
-        self.placed = placed
-        self.left = x0
+        self.groups = []
+        for device in placed:
+            if isinstance(device, (Mos, Tap)):
+                if not self.groups or self.groups[-1][-1] is not previous:
+                    self.groups.append([])
+                self.groups[-1].append(device)
+            previous = device
+        self.placed = [device for device in placed if device is not None]
         self.right = x
-        pad = 0.5 if self.kind == "mos" else 0.0
-        self.bottom = min(d.bottom for d in placed) - pad
-        self.top = max(d.top for d in placed) + pad
-
-        self.record(canvas)
+        self.caps = any(isinstance(device, Cap) for device in self.placed)
+        pad = 0.5 if self.groups else 0.0
+        self.bottom = min(d.bottom for d in self.placed) - pad
+        self.top = max(d.top for d in self.placed) + pad
 
     def record(self, canvas):
         shapes = Recorder(canvas)
         for device in self.placed:
             device.draw(shapes, device.x, 0.0)
         self.shapes = shapes
-        if self.kind != "mos":
-            return
 
-        # thick oxide over the whole row, wells merged per bulk net
-        shapes.box("ThickGateOx", self.left - 0.5, self.bottom + 0.1, self.right + 0.5, self.top - 0.1)
-        groups = []
+        # thick oxide over each run of transistors, wells merged per bulk net
+        for group in self.groups:
+            shapes.box("ThickGateOx", group[0].x + group[0].left - 0.5, self.bottom + 0.1,
+                       group[-1].x + group[-1].right + 0.5, self.top - 0.1)
+        wells = []
         for device in self.placed:
-            if device.well not in ("sub", None) and groups and groups[-1][0] == device.well:
-                groups[-1][1].append(device)
-            elif device.well not in ("sub", None):
-                groups.append((device.well, [device]))
-        for well, members in groups:
+            if device.well in ("sub", None):
+                wells.append(None)
+            elif (wells and wells[-1] is not None and wells[-1][0] == device.well
+                  and wells[-1][1][-1].x + wells[-1][1][-1].right + GAP_SAME_WELL + 0.01 >= device.x + device.left):
+                wells[-1][1].append(device)
+            else:
+                wells.append((device.well, [device]))
+        for well in wells:
+            if well is None:
+                continue
+            members = well[1]
             top = max(d.top for d in members) + 0.02
             shapes.box("NWell", members[0].x + members[0].left, -WELL_MARGIN,
                        members[-1].x + members[-1].right, top)
@@ -347,7 +390,14 @@ def build(name, rows, ports, path):
     """Stack rows bottom to top with a routing channel below each, and write the GDS."""
     canvas = Canvas(name)
     for row in rows:
-        row.arrange(canvas, 0.0)
+        row.arrange(canvas)
+    split = max([row.split for row in rows if row.split is not None] + [0.0]) + SPLIT_GAP
+    for row in rows:
+        for device in row.devices:
+            if isinstance(device, Split):
+                device.at = split
+        row.arrange(canvas)
+        row.record(canvas)
 
     # channel k lies below row k, so down pins use channel k and up pins channel k + 1
     channel_pins = [[] for _ in range(len(rows) + 1)]
@@ -419,7 +469,7 @@ def build(name, rows, ports, path):
     row_y = []
     for k, track in enumerate(tracks):
         # A TopMetal1 strap must stay 1.64 um clear of the next row's plates.
-        above = CAP_MARGIN if k < len(rows) and rows[k].kind == "cap" else CHANNEL_MARGIN
+        above = CAP_MARGIN if k < len(rows) and rows[k].caps else CHANNEL_MARGIN
         used = TRACK * (max(track.values()) if track else 0)
         channel_y.append(y + CHANNEL_MARGIN)
         y += max(CHANNEL_MIN, CHANNEL_MARGIN + used + above)
@@ -469,23 +519,36 @@ def scope(prefix, ports):
     return nets
 
 
-RAILS = {"VO_CTL": "VO_CTL", "VSS": "VSS"}
+def abba(kind, a, b, dummy_net, w, l):
+    """Two matched devices split in halves, interdigitated ABBA between shorted dummies."""
+    name_a, nets_a = a
+    name_b, nets_b = b
+    return [
+        dummy(kind, dummy_net, w / 2, l),
+        Mos(name_a, kind, nets_a, w / 2, l),
+        Mos(name_b, kind, nets_b, w / 2, l),
+        Mos(name_b, kind, nets_b, w / 2, l),
+        Mos(name_a, kind, nets_a, w / 2, l),
+        dummy(kind, dummy_net, w / 2, l),
+    ]
 
 
 # sub-blocks
 
 def bias(n):
     sinks = [
-        nmos("XMB", n("IB IB VSS VSS"), 2, 2),
-        nmos("XMBM", n("PBIAS IB VSS VSS"), 2, 2),
+        nmos("XMB", n("IB IB VSS VSS"), 2, 8),
+        nmos("XMBM", n("PBIAS IB VSS VSS"), 2, 8),
+        nmos("XMLD", n("IB_LS IB_LS VSS VSS"), 2, 8),
+        nmos("XMFD", n("IB_FOL IB_FOL VSS VSS"), 2, 8),
     ]
     sources = [
-        pmos("XMPD", n("PBIAS PBIAS VO_CTL VO_CTL"), 2, 2),
-        pmos("XMLA", n("IB_LSA PBIAS VO_CTL VO_CTL"), 2, 2),
-        pmos("XMLV", n("IB_LSV PBIAS VO_CTL VO_CTL"), 2, 2),
-        pmos("XMEN", n("IB_EAON PBIAS VO_CTL VO_CTL"), 2, 2),
-        pmos("XMEF", n("IB_EAOFF PBIAS VO_CTL VO_CTL"), 2, 2),
-        pmos("XMCP", n("IB_CMP PBIAS VO_CTL VO_CTL"), 2, 2),
+        pmos("XMPD", n("PBIAS PBIAS VO_CTL VO_CTL"), 4, 8),
+        pmos("XMLS", n("IB_LS PBIAS VO_CTL VO_CTL"), 4, 8),
+        pmos("XMEN", n("IB_EAON PBIAS VO_CTL VO_CTL"), 4, 8),
+        pmos("XMEF", n("IB_EAOFF PBIAS VO_CTL VO_CTL"), 4, 8),
+        pmos("XMCP", n("IB_CMP PBIAS VO_CTL VO_CTL"), 4, 8),
+        pmos("XMFB", n("IB_FOL PBIAS VO_CTL VO_CTL"), 4, 8),
     ]
     return sinks, sources
 
@@ -498,12 +561,15 @@ def level_shifters(a, v):
         signal.append(pmos("XMP", n("DROP DROP IN IN"), 60, 0.4, 4))
     for n in (a, v):
         signal.append(nmos("XMN", n("VO_CTL DROP OUT VSS"), 60, 0.45, 4))
+    # follower sinks in halves, ABBA
+    for n in (a, v, v, a):
+        sinks.append(nmos("XMFS", n("OUT_SINK BIAS VSS VSS"), 20, 8, 2))
     for n in (a, v):
-        sinks.append(nmos("XMB", n("IB IB VSS VSS"), 2, 2))
+        sinks.append(nmos("XMDS", n("DROP_SINK BIAS VSS VSS"), 10, 8, 2))
     for n in (a, v):
-        sinks.append(nmos("XMDS", n("DROP IB VSS VSS"), 10, 2, 5))
+        sinks.append(nmos("XSWF", n("OUT AWAKE OUT_SINK VSS"), 8, 0.45))
     for n in (a, v):
-        sinks.append(nmos("XMFS", n("OUT IB VSS VSS"), 40, 2, 10))
+        sinks.append(nmos("XSWD", n("DROP AWAKE DROP_SINK VSS"), 2, 0.45))
     return signal, sinks
 
 
@@ -523,11 +589,15 @@ def hold_caps(on, off):
 
 def error_amp(n):
     sinks = [
-        nmos("XMB", n("IB IB VSS VSS"), 4, 12),
+        nmos("XMB", n("IB IB SB VSS"), 4, 12),
         nmos("XMBP", n("VBP IB VSS VSS"), 2, 12),
         nmos("XMBC", n("VBPC IB VSS VSS"), 2, 12),
-        nmos("XMFL", n("FOLDL IB VSS VSS"), 12, 12),
-        nmos("XMFR", n("FOLDR IB VSS VSS"), 12, 12),
+        nmos("XMFL", n("FOLDL IB SFL VSS"), 12, 12),
+        nmos("XMFR", n("FOLDR IB SFR VSS"), 12, 12),
+        nmos("XSB", n("SB VO_CTL VSS VSS"), 4, 0.45),
+        nmos("XSFL", n("SFL AWAKE VSS VSS"), 4, 0.45),
+        nmos("XSFR", n("SFR AWAKE VSS VSS"), 4, 0.45),
+        nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
         nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 40),
     ]
     cascodes = [
@@ -542,24 +612,22 @@ def error_amp(n):
         nmos("XDNN", n("GNCD WIN VSS VSS"), 0.5, 0.45),
         nmos("XDPP", n("VBPC WINB GPCD VSS"), 0.5, 0.45),
     ]
-    # input pair in units of 8 um, ABBA between shorted dummies
-    pair = [
-        dummy("p", n("TAIL"), 8, 3),
-        pmos("XM1", n("FOLDL INP TAIL TAIL"), 8, 3),
-        pmos("XM2", n("FOLDR INN TAIL TAIL"), 8, 3),
-        pmos("XM2", n("FOLDR INN TAIL TAIL"), 8, 3),
-        pmos("XM1", n("FOLDL INP TAIL TAIL"), 8, 3),
-        dummy("p", n("TAIL"), 8, 3),
-    ]
+    pair = abba("p", ("XM1", n("FOLDL INP TAIL TAIL")), ("XM2", n("FOLDR INN TAIL TAIL")), n("TAIL"), 16, 3)
     sources = [
-        pmos("XMT", n("TAIL VBP VO_CTL VO_CTL"), 6, 4),
+        pmos("XMT", n("TAIL VBP TAIL_TOP VO_CTL"), 6, 4),
+        pmos("XST", n("TAIL_TOP AWAKE_B VO_CTL VO_CTL"), 4, 0.4),
+        pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
         pmos("XMPB", n("VBP VBP VO_CTL VO_CTL"), 1, 4),
         pmos("XMBN", n("VBNC VBP VO_CTL VO_CTL"), 1, 4),
         pmos("XMCP", n("VBPC VBPC VO_CTL VO_CTL"), 0.5, 6),
         pmos("XMTL", n("TOPL MIRROR VO_CTL VO_CTL"), 4, 12),
         pmos("XMTR", n("TOPR MIRROR VO_CTL VO_CTL"), 4, 12),
         pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XSNPP", n("VBNC WINB GNC VO_CTL"), 1, 0.4),
+        pmos("XSPPP", n("VBPC WINB GPC VO_CTL"), 1, 0.4),
         pmos("XSPN", n("GPC WIN VO_CTL VO_CTL"), 0.5, 0.4),
+        pmos("XDNPP", n("VBNC WIN GNCD VO_CTL"), 1, 0.4),
+        pmos("XDPPP", n("VBPC WIN GPCD VO_CTL"), 1, 0.4),
         pmos("XDPN", n("GPCD WINB VO_CTL VO_CTL"), 0.5, 0.4),
         pmos("XMPCL", n("MIRROR VBPC TOPL TOPL"), 4, 1),
         pmos("XMPCR", n("VC GPC TOPR TOPR"), 4, 1),
@@ -573,11 +641,37 @@ def error_amp(n):
     return sinks + cascodes, pair + sources, caps
 
 
+def follower(n):
+    sinks = [
+        nmos("XMNP", n("PB NB VSS VSS"), 2, 8),
+        nmos("XMNT", n("TAIL_N NB TAIL_N_LOW VSS"), 2, 8),
+        nmos("XSWN", n("TAIL_N_LOW AWAKE VSS VSS"), 2, 0.45),
+        nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
+    ] + abba("n", ("XMN1", n("DN IN TAIL_N VSS")), ("XMN2", n("OUT OUT TAIL_N VSS")), "VSS", 10, 0.5) + [
+        nmos("XMND", n("DP DP VSS VSS"), 8, 2),
+        nmos("XMNM", n("OUT DP VSS VSS"), 8, 2),
+    ]
+    sources = [
+        pmos("XMPB", n("PB PB VO_CTL VO_CTL"), 2, 4),
+        pmos("XMPT", n("TAIL_P PB TAIL_P_TOP VO_CTL"), 2, 4),
+        pmos("XSWP", n("TAIL_P_TOP AWAKE_B VO_CTL VO_CTL"), 4, 0.4),
+        pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XMPD", n("DN DN VO_CTL VO_CTL"), 2, 2),
+        pmos("XMPM", n("OUT DN VO_CTL VO_CTL"), 2, 2),
+    ] + abba("p", ("XMP1", n("DP IN TAIL_P TAIL_P")), ("XMP2", n("OUT OUT TAIL_P TAIL_P")), n("TAIL_P"), 20, 0.5)
+    caps = [Cap("XCD", n("OUT VSS"), 18.3, 18.3)]
+    return sinks, sources, caps
+
+
 def comparator(n):
     sinks = [
         nmos("XMB", n("IB IB VSS VSS"), 2, 2),
-        nmos("XMS1", n("GL IB VSS VSS"), 12, 2, 6),
-        nmos("XMS3", n("GR IB VSS VSS"), 12, 2, 6),
+        nmos("XMS1", n("GL IB SINK_L VSS"), 12, 2, 6),
+        nmos("XMS3", n("GR IB SINK_R VSS"), 12, 2, 6),
+        nmos("XSW5", n("SINK_L AWAKE VSS VSS"), 4, 0.45),
+        nmos("XSW6", n("SINK_R AWAKE VSS VSS"), 4, 0.45),
+        nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
+        nmos("XXOFF", n("X AWAKE_B VSS VSS"), 0.5, 0.45),
         nmos("XMN4", n("Y Y VSS VSS"), 2, 0.45),
         nmos("XMN5", n("X Y VSS VSS"), 2, 0.45),
         nmos("XMCL", n("VO_CTL VO_CTL GR VSS"), 2, 0.45),
@@ -587,21 +681,11 @@ def comparator(n):
         nmos("XNBN", n("MID EN VSS VSS"), 6, 0.45),
         nmos("XI3N", n("OUT NX VSS VSS"), 12, 0.45, 2),
     ]
-    # both pairs in units of 2 um, ABBA between shorted dummies
-    pairs = [
-        dummy("p", n("VO_CTL"), 2, 0.4),
-        pmos("XMP1", n("GL GL S1 VO_CTL"), 2, 0.4),
-        pmos("XMP2", n("X GL S2 VO_CTL"), 2, 0.4),
-        pmos("XMP2", n("X GL S2 VO_CTL"), 2, 0.4),
-        pmos("XMP1", n("GL GL S1 VO_CTL"), 2, 0.4),
-        dummy("p", n("VO_CTL"), 2, 0.4),
-        pmos("XMP3", n("GR GR S3 VO_CTL"), 2, 0.4),
-        pmos("XMP4", n("Y GR S4 VO_CTL"), 2, 0.4),
-        pmos("XMP4", n("Y GR S4 VO_CTL"), 2, 0.4),
-        pmos("XMP3", n("GR GR S3 VO_CTL"), 2, 0.4),
-        dummy("p", n("VO_CTL"), 2, 0.4),
-    ]
+    # both pairs share one array and its three dummies
+    pairs = abba("p", ("XMP1", n("GL GL S1 VO_CTL")), ("XMP2", n("X GL S2 VO_CTL")), "VO_CTL", 4, 0.4)
+    pairs += abba("p", ("XMP3", n("GR GR S3 VO_CTL")), ("XMP4", n("Y GR S4 VO_CTL")), "VO_CTL", 4, 0.4)[1:]
     logic = [
+        pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
         pmos("XI1P", n("XB X VO_CTL VO_CTL"), 1, 0.4),
         pmos("XI2P", n("XS XB VO_CTL VO_CTL"), 3, 0.4),
         pmos("XNAP", n("NX XS VO_CTL VO_CTL"), 6, 0.4),
@@ -609,18 +693,18 @@ def comparator(n):
         pmos("XI3P", n("OUT NX VO_CTL VO_CTL"), 24, 0.4, 2),
     ]
     on_offset = [
-        pmos("XRB1", n("S1 VSS VO VO_CTL"), 0.5, 3),
-        pmos("XRB4", n("S4 VSS VO VO_CTL"), 0.5, 3),
-        pmos("XRF1", n("S1 VC_ON VO VO_CTL"), 2, 0.4),
-        pmos("XRF4", n("S4 VC_ON VO VO_CTL"), 2, 0.4),
-        pmos("XRC1", n("S1 VC_OFF VO VO_CTL"), 0.5, 1.5),
-        pmos("XRC4", n("S4 VC_OFF VO VO_CTL"), 0.5, 1.5),
+        pmos("XRB1", n("S1 VSS VO VO_CTL"), 0.5, 5),
+        pmos("XRB4", n("S4 VSS VO VO_CTL"), 0.5, 5),
+        pmos("XRF1", n("S1 VC_ON VO VO_CTL"), 2, 0.8),
+        pmos("XRF4", n("S4 VC_ON VO VO_CTL"), 2, 0.8),
+        pmos("XRC1", n("S1 VC_OFF VO VO_CTL"), 0.8, 2),
+        pmos("XRC4", n("S4 VC_OFF VO VO_CTL"), 0.8, 2),
         pmos("XSW1", n("S1 S_ON VO VO_CTL"), 20, 0.4, 2),
         pmos("XSW4", n("S4 S_ON VO VO_CTL"), 20, 0.4, 2),
     ]
     off_offset = [
-        pmos("XRO2", n("S2 VC_OFF AC VO_CTL"), 10, 0.4),
-        pmos("XRO3", n("S3 VC_OFF AC VO_CTL"), 10, 0.4),
+        pmos("XRO2", n("S2 VC_OFF AC VO_CTL"), 13, 1),
+        pmos("XRO3", n("S3 VC_OFF AC VO_CTL"), 13, 1),
         pmos("XSW2", n("S2 S_OFF AC VO_CTL"), 20, 0.4, 2),
         pmos("XSW3", n("S3 S_OFF AC VO_CTL"), 20, 0.4, 2),
     ]
@@ -629,8 +713,6 @@ def comparator(n):
         Res("XRB3", n("AC S3 VSS"), 1, 39, 1),
     ]
     return sinks, pairs + logic, on_offset + off_offset, resistors
-
-
 def edge_logic(n):
     sinks = [
         nmos("XN1", n("S_OFF GP VSS VSS"), 8, 0.45),
@@ -689,24 +771,27 @@ def edge_logic(n):
     return sinks, sources, resistors, caps
 
 
-PORTS = "AC VO GP EN FREEZE OUT VC_ON VC_OFF IB VO_CTL VSS".split()
+PORTS = "AC VO GP EN AWAKE FREEZE OUT VC_ON VC_OFF IB VO_CTL VSS".split()
+INNER = ("AC_LS VO_LS CLK_ON CLK_OFF AC_ON VO_ON AC_OFF VO_OFF WIN_ON WIN_OFF S_ON S_OFF VG_ON VG_OFF "
+         "IB_LS IB_EAON IB_EAOFF IB_CMP IB_FOL PBIAS").split()
 
 
 def floorplan():
-    """Rows from the bottom: on amplifier, samplers and shifters, off amplifier, comparator, edge logic."""
-    top = scope("", {name: name for name in PORTS + ["AC_LS", "VO_LS", "CLK_ON", "CLK_OFF", "AC_ON", "VO_ON",
-                                                      "AC_OFF", "VO_OFF", "WIN_ON", "WIN_OFF", "S_ON", "S_OFF",
-                                                      "IB_LSA", "IB_LSV", "IB_EAON", "IB_EAOFF", "IB_CMP",
-                                                      "PBIAS"]})
-    sampler_on = scope("XSON", dict(RAILS, A="AC_LS", B="VO_LS", CLK="CLK_ON", A_S="AC_ON", B_S="VO_ON"))
-    sampler_off = scope("XSOFF", dict(RAILS, A="AC_LS", B="VO_LS", CLK="CLK_OFF", A_S="AC_OFF", B_S="VO_OFF"))
-    shifter_ac = scope("XLSA", dict(RAILS, IN="AC", OUT="AC_LS", IB="IB_LSA"))
-    shifter_vo = scope("XLSV", dict(RAILS, IN="VO", OUT="VO_LS", IB="IB_LSV"))
-    amp_on = scope("XEON", dict(RAILS, INP="AC_ON", INN="VO_ON", WIN="WIN_ON", VC="VC_ON", IB="IB_EAON"))
-    amp_off = scope("XEOFF", dict(RAILS, INP="VO_OFF", INN="AC_OFF", WIN="WIN_OFF", VC="VC_OFF", IB="IB_EAOFF"))
-    comp = scope("XCMP", dict(RAILS, AC="AC", VO="VO", VC_ON="VC_ON", VC_OFF="VC_OFF", S_ON="S_ON",
+    """Two columns of rows. Left, from the bottom: on amplifier, hold capacitors, samplers and
+    shifters, off amplifier. Right: control-voltage followers, comparator, edge logic."""
+    top = scope("", {name: name for name in PORTS + INNER})
+    rails = {"VO_CTL": "VO_CTL", "VSS": "VSS", "AWAKE": "AWAKE"}
+    sampler_on = scope("XSON", dict(rails, A="AC_LS", B="VO_LS", CLK="CLK_ON", A_S="AC_ON", B_S="VO_ON"))
+    sampler_off = scope("XSOFF", dict(rails, A="AC_LS", B="VO_LS", CLK="CLK_OFF", A_S="AC_OFF", B_S="VO_OFF"))
+    shifter_ac = scope("XLSA", dict(rails, IN="AC", OUT="AC_LS", BIAS="IB_LS"))
+    shifter_vo = scope("XLSV", dict(rails, IN="VO", OUT="VO_LS", BIAS="IB_LS"))
+    amp_on = scope("XEON", dict(rails, INP="AC_ON", INN="VO_ON", WIN="WIN_ON", VC="VC_ON", IB="IB_EAON"))
+    amp_off = scope("XEOFF", dict(rails, INP="VO_OFF", INN="AC_OFF", WIN="WIN_OFF", VC="VC_OFF", IB="IB_EAOFF"))
+    follow_on = scope("XFON", dict(rails, IN="VC_ON", OUT="VG_ON", NB="IB_FOL"))
+    follow_off = scope("XFOFF", dict(rails, IN="VC_OFF", OUT="VG_OFF", NB="IB_FOL"))
+    comp = scope("XCMP", dict(rails, AC="AC", VO="VO", VC_ON="VG_ON", VC_OFF="VG_OFF", S_ON="S_ON",
                               S_OFF="S_OFF", EN="EN", IB="IB_CMP", OUT="OUT"))
-    edges = scope("XEL", dict(RAILS, GP="GP", EN="EN", CLK_ON="CLK_ON", CLK_OFF="CLK_OFF", WIN_ON="WIN_ON",
+    edges = scope("XEL", dict(rails, GP="GP", EN="EN", CLK_ON="CLK_ON", CLK_OFF="CLK_OFF", WIN_ON="WIN_ON",
                               WIN_OFF="WIN_OFF", S_ON="S_ON", S_OFF="S_OFF", FREEZE="FREEZE"))
 
     bias_sinks, bias_sources = bias(top)
@@ -714,29 +799,27 @@ def floorplan():
     lower_holds, upper_holds = hold_caps(sampler_on, sampler_off)
     on_sinks, on_sources, on_caps = error_amp(amp_on)
     off_sinks, off_sources, off_caps = error_amp(amp_off)
+    follow_on_sinks, follow_on_sources, follow_on_caps = follower(follow_on)
+    follow_off_sinks, follow_off_sources, follow_off_caps = follower(follow_off)
     comp_sinks, comp_sources, comp_offsets, comp_resistors = comparator(comp)
     edge_sinks, edge_sources, edge_resistors, edge_caps = edge_logic(edges)
+    kick = [Cap("XCK", top("WIN_OFF AC_OFF"), 1.6, 1.6)]
+    switches = sampler_switches(sampler_on) + sampler_switches(sampler_off)
 
     return [
-        Row(on_caps, "cap"),
-        Row(on_sinks),
-        Row(on_sources),
-        Row(lower_holds + [Cap("XCK", top("WIN_OFF AC_OFF"), 1.6, 1.6)], "cap"),
-        Row(upper_holds, "cap"),
-        Row(sampler_switches(sampler_on) + sampler_switches(sampler_off) + bias_sinks),
-        Row(shifter_signal),
-        Row(shifter_sinks + bias_sources),
-        Row(off_sources),
-        Row(off_sinks),
-        Row(off_caps, "cap"),
-        Row(comp_resistors, "res"),
-        Row(comp_sinks),
-        Row(comp_sources),
-        Row(comp_offsets),
-        Row(edge_caps, "cap"),
-        Row(edge_resistors, "res"),
-        Row(edge_sinks),
-        Row(edge_sources),
+        Row(on_caps, [Split()], follow_on_caps + follow_off_caps),
+        Row(on_sinks, [Split()], follow_on_sinks),
+        Row(on_sources, [Split()], follow_on_sources),
+        Row(lower_holds + kick, [Split()], follow_off_sinks),
+        Row(upper_holds, [Split()], follow_off_sources),
+        Row(switches + bias_sinks, [Split()], comp_resistors),
+        Row(shifter_signal, [Split()], comp_sinks),
+        Row(shifter_sinks, [Split()], comp_sources),
+        Row(bias_sources, [Split()], comp_offsets),
+        Row(off_sources, [Split()], edge_caps),
+        Row(off_sinks, [Split()], edge_resistors),
+        Row(off_caps, [Split()], edge_sinks),
+        Row([Split()], edge_sources),
     ]
 
 

@@ -25,4 +25,5 @@ for info, color in COLORS.items():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 800, 1400)
+box = layout.top_cell().dbbox()
+view.save_image(png, 800, int(800 * box.height() / box.width()))
