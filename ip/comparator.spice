@@ -1,10 +1,17 @@
 * comparator: push-pull common-gate comparator with PMOS-resistor offsets
-.subckt comparator AC VO VC_ON VC_OFF S_ON S_OFF EN IB OUT VO_CTL VSS
+.subckt comparator AC VO VC_ON VC_OFF S_ON S_OFF EN AWAKE IB OUT VO_CTL VSS
+
+* sleep
+XAWP AWAKE_B AWAKE VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
+XAWN AWAKE_B AWAKE VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
+XSW5 SINK_L AWAKE VSS VSS sg13_hv_nmos w=4u l=0.45u $ branch switch, a few mV at 6 uA
+XSW6 SINK_R AWAKE VSS VSS sg13_hv_nmos w=4u l=0.45u $ twin of XSW5
+XXOFF X AWAKE_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ defines X while the pairs are off
 
 * bias
 XMB IB IB VSS VSS sg13_hv_nmos w=2u l=2u $ unit, long for mirror accuracy
-XMS1 GL IB VSS VSS sg13_hv_nmos w=2u l=2u m=6 $ 6 uA a branch, delay against current
-XMS3 GR IB VSS VSS sg13_hv_nmos w=2u l=2u m=6 $ 6 uA a branch, delay against current
+XMS1 GL IB SINK_L VSS sg13_hv_nmos w=2u l=2u m=6 $ 6 uA a branch, delay against current
+XMS3 GR IB SINK_R VSS sg13_hv_nmos w=2u l=2u m=6 $ 6 uA a branch, delay against current
 
 * pull-up pair, reference diode on the VO side
 XMP1 GL GL S1 VO_CTL sg13_hv_pmos w=4u l=0.4u $ short for speed, the loops take its offset
@@ -20,20 +27,22 @@ XMN5 X Y VSS VSS sg13_hv_nmos w=2u l=0.45u $ 1:1 pull-down
 XMCL VO_CTL VO_CTL GR VSS sg13_hv_nmos w=2u l=0.45u $ keeps the low-AC current near 12 uA
 
 * on-offset network, VO side of each pair
-XRB1 S1 VSS VO VO_CTL sg13_hv_pmos w=0.5u l=3u $ bounds the on-offset near 0.8 V
-XRB4 S4 VSS VO VO_CTL sg13_hv_pmos w=0.5u l=3u $ twin of XRB1
-XRF1 S1 VC_ON VO VO_CTL sg13_hv_pmos w=2u l=0.4u $ fine, 20 mV at VC_ON = 0
-XRF4 S4 VC_ON VO VO_CTL sg13_hv_pmos w=2u l=0.4u $ twin of XRF1
-XRC1 S1 VC_OFF VO VO_CTL sg13_hv_pmos w=0.5u l=1.5u $ coarse, 1/75 of the off device
-XRC4 S4 VC_OFF VO VO_CTL sg13_hv_pmos w=0.5u l=1.5u $ twin of XRC1
+* VC_ON and VC_OFF come from the half side's followers, never from the control
+* capacitors, because these gates take channel charge from VO and AC at every edge.
+XRB1 S1 VSS VO VO_CTL sg13_hv_pmos w=0.5u l=5u $ weak bound, the pair's headroom caps the on-offset first
+XRB4 S4 VSS VO VO_CTL sg13_hv_pmos w=0.5u l=5u $ twin of XRB1
+XRF1 S1 VC_ON VO VO_CTL sg13_hv_pmos w=2u l=0.8u $ fine, weak so the law spans most of VC_ON
+XRF4 S4 VC_ON VO VO_CTL sg13_hv_pmos w=2u l=0.8u $ twin of XRF1
+XRC1 S1 VC_OFF VO VO_CTL sg13_hv_pmos w=0.8u l=2u $ coarse, 1/75 of the off device
+XRC4 S4 VC_OFF VO VO_CTL sg13_hv_pmos w=0.8u l=2u $ twin of XRC1
 XSW1 S1 S_ON VO VO_CTL sg13_hv_pmos w=20u l=0.4u $ shorts the network, 2 mV left at 6 uA
 XSW4 S4 S_ON VO VO_CTL sg13_hv_pmos w=20u l=0.4u $ twin of XSW1
 
 * off-offset network, AC side of each pair
 XRB2 AC S2 VSS rppd w=1u l=39u $ 10 kohm, bounds the off-offset at 60 mV
 XRB3 AC S3 VSS rppd w=1u l=39u $ twin of XRB2
-XRO2 S2 VC_OFF AC VO_CTL sg13_hv_pmos w=10u l=0.4u $ 3 mV at VC_OFF = 0
-XRO3 S3 VC_OFF AC VO_CTL sg13_hv_pmos w=10u l=0.4u $ twin of XRO2
+XRO2 S2 VC_OFF AC VO_CTL sg13_hv_pmos w=13u l=1u $ about 5 mV at VC_OFF = 0, 1 um keeps the threshold near the coarse one
+XRO3 S3 VC_OFF AC VO_CTL sg13_hv_pmos w=13u l=1u $ twin of XRO2
 XSW2 S2 S_OFF AC VO_CTL sg13_hv_pmos w=20u l=0.4u $ shorts the network, 2 mV left at 6 uA
 XSW3 S3 S_OFF AC VO_CTL sg13_hv_pmos w=20u l=0.4u $ twin of XSW2
 

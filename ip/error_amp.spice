@@ -1,12 +1,23 @@
 * error_amp: gated folded cascode, PMOS input, integrating on its own C_C
-.subckt error_amp INP INN WIN VC IB VO_CTL VSS
+.subckt error_amp INP INN WIN AWAKE VC IB VO_CTL VSS
+
+* sleep
+* Only the tail and the folding sinks are switched off. The reference and the
+* cascode bias lines keep their 2.5 uA, so the decoupled bias nodes hold their
+* level through 0X and the amplifier wakes in well under 250 ns.
+XAWP AWAKE_B AWAKE VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
+XAWN AWAKE_B AWAKE VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
+XSB SB VO_CTL VSS VSS sg13_hv_nmos w=4u l=0.45u $ always on, copies the sink switch drop
+XSFL SFL AWAKE VSS VSS sg13_hv_nmos w=4u l=0.45u $ sink switch, under 1 mV at 3 uA
+XSFR SFR AWAKE VSS VSS sg13_hv_nmos w=4u l=0.45u $ twin of XSFL
+XST TAIL_TOP AWAKE_B VO_CTL VO_CTL sg13_hv_pmos w=4u l=0.4u $ tail switch
 
 * bias
-XMB IB IB VSS VSS sg13_hv_nmos w=4u l=12u $ 1 uA reference, same L as the folding sinks
+XMB IB IB SB VSS sg13_hv_nmos w=4u l=12u $ 1 uA reference, same L as the folding sinks
 XMBP VBP IB VSS VSS sg13_hv_nmos w=2u l=12u $ 0.5 uA into the PMOS reference
 XMPB VBP VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ PMOS reference diode
 XMBN VBNC VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ 0.5 uA into the NMOS cascode bias
-XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=40u $ weak diode keeps the folding sinks out of triode after a large input step
+XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=8u $ VBNC near 1.15 V, folding nodes near 0.3 V, so VC can go down to about 0.4 V
 XMBC VBPC IB VSS VSS sg13_hv_nmos w=2u l=12u $ 0.5 uA out of the PMOS cascode bias
 XMCP VBPC VBPC VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=6u $ VBPC near 0.55 V, output swings to 1.6 V
 * The gated cascode gates share charge with these weak bias nodes at every window
@@ -15,13 +26,13 @@ XCBN VBNC VSS cap_cmim w=16u l=16u $ 0.4 pF
 XCBP VBPC VO_CTL cap_cmim w=16u l=16u $ 0.4 pF
 
 * input pair
-XMT TAIL VBP VO_CTL VO_CTL sg13_hv_pmos w=6u l=4u $ 3 uA tail
+XMT TAIL VBP TAIL_TOP VO_CTL sg13_hv_pmos w=6u l=4u $ 3 uA tail
 XM1 FOLDL INP TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ 48 um2 for about 1.4 mV sigma
 XM2 FOLDR INN TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ twin of XM1
 
 * folding sinks
-XMFL FOLDL IB VSS VSS sg13_hv_nmos w=12u l=12u $ 3 uA, 144 um2, long for matching
-XMFR FOLDR IB VSS VSS sg13_hv_nmos w=12u l=12u $ twin of XMFL
+XMFL FOLDL IB SFL VSS sg13_hv_nmos w=12u l=12u $ 3 uA, 144 um2, long for matching
+XMFR FOLDR IB SFR VSS sg13_hv_nmos w=12u l=12u $ twin of XMFL
 
 * cascodes, 1.5 uA each at balance
 XMNCL MIRROR VBNC FOLDL VSS sg13_hv_nmos w=4u l=4u $ long for 60 dB
@@ -41,13 +52,19 @@ XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
 XMNCD VO_CTL GNCD FOLDR VSS sg13_hv_nmos w=4u l=4u $ copy of XMNCR
 XMPCD VSS GPCD TOPR TOPR sg13_hv_pmos w=4u l=1u $ copy of XMPCR
 * cascode gate switches
+* The bias side of each switch is a transmission gate, because an NMOS switch
+* alone passes only about 0.85 V of the 1.2 V VBNC.
 XSNP VBNC WIN GNC VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XSNPP VBNC WINB GNC VO_CTL sg13_hv_pmos w=1u l=0.4u $ passes VBNC in full
 XSNN GNC WINB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
 XSPP VBPC WIN GPC VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XSPPP VBPC WINB GPC VO_CTL sg13_hv_pmos w=1u l=0.4u $ twin of XSNPP
 XSPN GPC WIN VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
 XDNP VBNC WINB GNCD VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XDNPP VBNC WIN GNCD VO_CTL sg13_hv_pmos w=1u l=0.4u $ copy of XSNPP
 XDNN GNCD WIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
 XDPP VBPC WINB GPCD VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XDPPP VBPC WIN GPCD VO_CTL sg13_hv_pmos w=1u l=0.4u $ copy of XSNPP
 XDPN GPCD WINB VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
 
 * control-voltage capacitor

@@ -598,7 +598,7 @@ def error_amp(n):
         nmos("XSFL", n("SFL AWAKE VSS VSS"), 4, 0.45),
         nmos("XSFR", n("SFR AWAKE VSS VSS"), 4, 0.45),
         nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
-        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 40),
+        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 8),
     ]
     cascodes = [
         nmos("XMNCL", n("MIRROR VBNC FOLDL VSS"), 4, 4),
@@ -803,14 +803,13 @@ def floorplan():
     follow_off_sinks, follow_off_sources, follow_off_caps = follower(follow_off)
     comp_sinks, comp_sources, comp_offsets, comp_resistors = comparator(comp)
     edge_sinks, edge_sources, edge_resistors, edge_caps = edge_logic(edges)
-    kick = [Cap("XCK", top("WIN_OFF AC_OFF"), 1.6, 1.6)]
     switches = sampler_switches(sampler_on) + sampler_switches(sampler_off)
 
     return [
         Row(on_caps, [Split()], follow_on_caps + follow_off_caps),
         Row(on_sinks, [Split()], follow_on_sinks),
         Row(on_sources, [Split()], follow_on_sources),
-        Row(lower_holds + kick, [Split()], follow_off_sinks),
+        Row(lower_holds, [Split()], follow_off_sinks),
         Row(upper_holds, [Split()], follow_off_sources),
         Row(switches + bias_sinks, [Split()], comp_resistors),
         Row(shifter_signal, [Split()], comp_sinks),
