@@ -13,7 +13,7 @@ LAYERS = {
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
+    "ThickGateOx": (44, 0), "Metal3.pin": (30, 2),
 }
 
 # wiring pitch
@@ -71,9 +71,6 @@ class Recorder(Canvas):
 
     def box(self, layer, x1, y1, x2, y2):
         self.items.append((layer, x1, y1, x2, y2))
-
-    def label(self, layer, text, x, y):
-        raise NotImplementedError
 
     def place(self, cell, x, y):
         self.items.append((cell, x, y))
@@ -234,6 +231,12 @@ class Res(Device):
                 self.pins.append(Pin(net, cx, cy, "M4"))
 
 
+def body_tap(device, canvas):
+    tap = Tap("p", "VSS") if device.kind == "n" else Tap("n", device.well)
+    tap.make(canvas)
+    return tap
+
+
 def nmos(name, nets, w, l, ng=1):
     return Mos(name, "n", nets, w, l, ng)
 
@@ -291,8 +294,7 @@ class Row:
                 # a tap on each side of a run keeps every diffusion within 20 um of one (LU.a, LU.b)
                 if placed and placed[-1] is not None:
                     x += spacing(placed[-1], device)
-                tap = Tap("p" if device.kind == "n" else "n", "VSS" if device.kind == "n" else device.well)
-                tap.make(canvas)
+                tap = body_tap(device, canvas)
                 tap.x = x - tap.left
                 x = tap.x + tap.right + GAP_SAME_WELL
                 placed.append(tap)
@@ -306,8 +308,7 @@ class Row:
                 continue
             following = self.devices[i + 1] if i + 1 < len(self.devices) else None
             if following is None or following.well != device.well or x - last_tap > TAP_SPAN:
-                tap = Tap("p" if device.kind == "n" else "n", "VSS" if device.kind == "n" else device.well)
-                tap.make(canvas)
+                tap = body_tap(device, canvas)
                 x += GAP_SAME_WELL
                 tap.x = x - tap.left
                 x = tap.x + tap.right

@@ -24,6 +24,7 @@ for info, color in COLORS.items():
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 view.zoom_fit()
 box = layout.top_cell().dbbox()
 view.save_image(png, 800, int(800 * box.height() / box.width()))
