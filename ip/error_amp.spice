@@ -17,7 +17,7 @@ XMB IB IB SB VSS sg13_hv_nmos w=4u l=12u $ 1 uA reference, same L as the folding
 XMBP VBP IB VSS VSS sg13_hv_nmos w=2u l=12u $ 0.5 uA into the PMOS reference
 XMPB VBP VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ PMOS reference diode
 XMBN VBNC VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ 0.5 uA into the NMOS cascode bias
-XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=8u $ VBNC near 1.15 V, folding nodes near 0.3 V, so VC can go down to about 0.4 V
+XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=20u $ VBNC near 1.2 V keeps the folding sinks saturated and lets VC go down to about 0.5 V
 XMBC VBPC IB VSS VSS sg13_hv_nmos w=2u l=12u $ 0.5 uA out of the PMOS cascode bias
 XMCP VBPC VBPC VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=6u $ VBPC near 0.55 V, output swings to 1.6 V
 * The gated cascode gates share charge with these weak bias nodes at every window

@@ -2,9 +2,9 @@
 .subckt halfside AC VO GP EN AWAKE FREEZE OUT VC_ON VC_OFF IB VO_CTL VSS
 
 * bias split, 1 uA to each sub-block
-* The split and every block's own reference diode stay biased while AWAKE is low.
-* Only the branch currents behind them are switched, so no large mirror gate has
-* to be recharged from 1 uA when the side wakes.
+* The split, every block's own reference diode and the followers stay biased while
+* AWAKE is low. Only the branch currents behind them are switched, so no large
+* mirror gate has to be recharged from 1 uA when the side wakes.
 XMB IB IB VSS VSS sg13_hv_nmos w=2u l=8u $ unit, long for mirror accuracy
 XMBM PBIAS IB VSS VSS sg13_hv_nmos w=2u l=8u $ 1 uA into the PMOS diode
 XMPD PBIAS PBIAS VO_CTL VO_CTL sg13_hv_pmos w=4u l=8u $ unit, long for mirror accuracy
@@ -33,8 +33,8 @@ XEON AC_ON VO_ON WIN_ON AWAKE VC_ON IB_EAON VO_CTL VSS error_amp
 XEOFF VO_OFF AC_OFF WIN_OFF AWAKE VC_OFF IB_EAOFF VO_CTL VSS error_amp
 
 * control-voltage followers
-XFON VC_ON VG_ON IB_FOL AWAKE VO_CTL VSS vc_follower
-XFOFF VC_OFF VG_OFF IB_FOL AWAKE VO_CTL VSS vc_follower
+XFON VC_ON VG_ON IB_FOL VO_CTL VSS vc_follower
+XFOFF VC_OFF VG_OFF IB_FOL VO_CTL VSS vc_follower
 
 * comparator and timing
 XCMP AC VO VG_ON VG_OFF S_ON S_OFF EN AWAKE IB_CMP OUT VO_CTL VSS comparator

@@ -599,7 +599,7 @@ def error_amp(n):
         nmos("XSFL", n("SFL AWAKE VSS VSS"), 4, 0.45),
         nmos("XSFR", n("SFR AWAKE VSS VSS"), 4, 0.45),
         nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
-        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 8),
+        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 20),
     ]
     cascodes = [
         nmos("XMNCL", n("MIRROR VBNC FOLDL VSS"), 4, 4),
@@ -645,18 +645,14 @@ def error_amp(n):
 def follower(n):
     sinks = [
         nmos("XMNP", n("PB NB VSS VSS"), 2, 8),
-        nmos("XMNT", n("TAIL_N NB TAIL_N_LOW VSS"), 2, 8),
-        nmos("XSWN", n("TAIL_N_LOW AWAKE VSS VSS"), 2, 0.45),
-        nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
+        nmos("XMNT", n("TAIL_N NB VSS VSS"), 2, 8),
     ] + abba("n", ("XMN1", n("DN IN TAIL_N VSS")), ("XMN2", n("OUT OUT TAIL_N VSS")), "VSS", 10, 0.5) + [
         nmos("XMND", n("DP DP VSS VSS"), 8, 2),
         nmos("XMNM", n("OUT DP VSS VSS"), 8, 2),
     ]
     sources = [
         pmos("XMPB", n("PB PB VO_CTL VO_CTL"), 2, 4),
-        pmos("XMPT", n("TAIL_P PB TAIL_P_TOP VO_CTL"), 2, 4),
-        pmos("XSWP", n("TAIL_P_TOP AWAKE_B VO_CTL VO_CTL"), 4, 0.4),
-        pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XMPT", n("TAIL_P PB VO_CTL VO_CTL"), 2, 4),
         pmos("XMPD", n("DN DN VO_CTL VO_CTL"), 2, 2),
         pmos("XMPM", n("OUT DN VO_CTL VO_CTL"), 2, 2),
     ] + abba("p", ("XMP1", n("DP IN TAIL_P TAIL_P")), ("XMP2", n("OUT OUT TAIL_P TAIL_P")), n("TAIL_P"), 20, 0.5)
