@@ -1,4 +1,5 @@
 """Drawn half side of tiarect, from the SG13G2 PCells."""
+import collections
 import os
 import sys
 
@@ -33,6 +34,7 @@ GAP_RES = 1.5
 TAP_SPAN = 12.0
 SPLIT_GAP = 6.0
 WELL_MARGIN = 1.3
+QUIET_GAP = 2.0
 
 
 class Canvas:
@@ -258,6 +260,23 @@ class Split(Device):
         self.at = 0.0
 
 
+class Space(Device):
+    """Empty width in a row."""
+
+    def __init__(self, width):
+        super().__init__("space", [])
+        self.width = width
+
+
+class Meet(Device):
+    """Devices after markers of one key start at the same x in every row that has one."""
+
+    def __init__(self, key):
+        super().__init__("meet", [])
+        self.key = key
+        self.at = 0.0
+
+
 def spacing(previous, device):
     kinds = (type(previous), type(device))
     if Cap in kinds:
@@ -276,7 +295,7 @@ class Row:
         """Set x of every device left to right, adding body taps beside the transistors."""
         if not self.made:
             for device in self.devices:
-                if not isinstance(device, Split):
+                if not isinstance(device, (Split, Space, Meet)):
                     device.make(canvas)
             self.made = True
         placed = []
@@ -287,6 +306,15 @@ class Row:
             if isinstance(device, Split):
                 self.split = x
                 x = max(x + GAP_OTHER_WELL, device.at) if placed else device.at
+                last_tap = x
+                placed.append(None)
+                continue
+            if isinstance(device, (Space, Meet)):
+                if isinstance(device, Space):
+                    x += device.width
+                else:
+                    x = max(x + GAP_OTHER_WELL, device.at)
+                    device.natural = x
                 last_tap = x
                 placed.append(None)
                 continue
@@ -307,7 +335,8 @@ class Row:
             if not isinstance(device, Mos):
                 continue
             following = self.devices[i + 1] if i + 1 < len(self.devices) else None
-            if following is None or following.well != device.well or x - last_tap > TAP_SPAN:
+            if (following is None or isinstance(following, (Split, Space, Meet))
+                    or following.well != device.well or x - last_tap > TAP_SPAN):
                 tap = body_tap(device, canvas)
                 x += GAP_SAME_WELL
                 tap.x = x - tap.left
@@ -387,16 +416,23 @@ def draw_stub(canvas, pin, track_y):
         canvas.square("Via3", x, track_y, VIA)
 
 
-def build(name, rows, ports, path):
-    """Stack rows bottom to top with a routing channel below each, and write the GDS."""
+def build(name, rows, ports, quiet, path):
+    """Stack rows bottom to top with a routing channel below each, and write the GDS.
+
+    Quiet nets keep other wires off their neighbouring tracks and columns."""
     canvas = Canvas(name)
+    markers = [device for row in rows for device in row.devices if isinstance(device, (Split, Meet))]
+    for _ in range(4):
+        for row in rows:
+            row.arrange(canvas)
+        split = max([row.split for row in rows if row.split is not None] + [0.0]) + SPLIT_GAP
+        meets = {}
+        for marker in markers:
+            if isinstance(marker, Meet):
+                meets[marker.key] = max(meets.get(marker.key, 0.0), marker.natural)
+        for marker in markers:
+            marker.at = split if isinstance(marker, Split) else meets[marker.key]
     for row in rows:
-        row.arrange(canvas)
-    split = max([row.split for row in rows if row.split is not None] + [0.0]) + SPLIT_GAP
-    for row in rows:
-        for device in row.devices:
-            if isinstance(device, Split):
-                device.at = split
         row.arrange(canvas)
         row.record(canvas)
 
@@ -416,9 +452,9 @@ def build(name, rows, ports, path):
     for k, pins in enumerate(channel_pins):
         for pin in pins:
             if pin.stub == "M4":
-                taken.append((pin.x, 2 * k - 1, 2 * k, WIRE / 2))
+                taken.append((pin.x, 2 * k - 1, 2 * k, WIRE / 2, pin.net in quiet))
             elif pin.stub != "M2":
-                taken.append((pin.x, 2 * k, 2 * k, PAD / 2))
+                taken.append((pin.x, 2 * k, 2 * k, PAD / 2, pin.net in quiet))
 
     # Metal4 trunks for nets in several channels, each in the free column nearest its pins
     trunk_nets = sorted((net for net in spread if len(spread[net]) > 1),
@@ -432,11 +468,12 @@ def build(name, rows, ports, path):
         step = 0
         while True:
             x = home + (step + 1) // 2 * TRACK / 2 * (1 if step % 2 else -1)
-            if all(abs(x - other) >= WIRE / 2 + half + 0.25 for other, _, _, half in near):
+            if all(abs(x - other) >= WIRE / 2 + half + (QUIET_GAP if net in quiet or hush else 0.25)
+                   for other, _, _, half, hush in near):
                 break
             step += 1
         trunk_x[net] = x
-        taken.append((x, low, high, WIRE / 2))
+        taken.append((x, low, high, WIRE / 2, net in quiet))
 
     # Metal3 tracks, shared by nets whose spans do not overlap
     spans = []
@@ -451,16 +488,21 @@ def build(name, rows, ports, path):
             x1 = min(span[net]) - WIRE / 2
             # at least 0.6 um long, for the minimum area of Metal3
             span[net] = (x1, max(max(span[net]) + WIRE / 2, x1 + 0.6))
-        ends = []
+        # A quiet net has no other net beside it on the next track, over its span.
+        occupied = collections.defaultdict(list)
         track = {}
         for net in sorted(span, key=lambda net: (span[net][0], net)):
-            free = [i for i, end in enumerate(ends) if end + 0.6 <= span[net][0]]
-            if free:
-                track[net] = free[0]
-                ends[free[0]] = span[net][1]
-            else:
-                track[net] = len(ends)
-                ends.append(span[net][1])
+            x1, x2 = span[net]
+            i = 0
+            while True:
+                clash = any(a < x2 + 0.6 and b > x1 - 0.6 for a, b, _ in occupied[i])
+                for j in (i - 1, i + 1):
+                    clash = clash or any(a < x2 and b > x1 and (hush or net in quiet) for a, b, hush in occupied[j])
+                if not clash:
+                    break
+                i += 1
+            track[net] = i
+            occupied[i].append((x1, x2, net in quiet))
         spans.append(span)
         tracks.append(track)
 
@@ -589,57 +631,69 @@ def hold_caps(on, off):
 
 
 def error_amp(n):
+    """Sinks, sources and the switches of the PMOS cascodes' gates, in three rows from the
+    bottom. Each gate node's switches sit right above its cascode, in the next row, so that the
+    node is one short track in the channel between them."""
+    # The window gating hands the branch current between a cascode and its dump copy. Load on
+    # their gate nodes delays that handover, which leaves a charge on C_C at every window:
+    # 15 fF on each of the four nodes moved the off path by 19 mV, so they stay short.
+    cascode_n = nmos("XMNCR", n("VC GNC FOLDR VSS"), 4, 4)
+    dump_n = nmos("XMNCD", n("VO_CTL GNCD FOLDR VSS"), 4, 4)
+    cascode_p = pmos("XMPCR", n("VC GPC TOPR TOPR"), 4, 1)
+    dump_p = pmos("XMPCD", n("VSS GPCD TOPR TOPR"), 4, 1)
     sinks = [
-        nmos("XMB", n("IB IB SB VSS"), 4, 12),
-        nmos("XMBP", n("VBP IB VSS VSS"), 2, 12),
-        nmos("XMBC", n("VBPC IB VSS VSS"), 2, 12),
+        nmos("XSFL", n("SFL AWAKE VSS VSS"), 4, 0.45),
         nmos("XMFL", n("FOLDL IB SFL VSS"), 12, 12),
         nmos("XMFR", n("FOLDR IB SFR VSS"), 12, 12),
-        nmos("XSB", n("SB VO_CTL VSS VSS"), 4, 0.45),
-        nmos("XSFL", n("SFL AWAKE VSS VSS"), 4, 0.45),
         nmos("XSFR", n("SFR AWAKE VSS VSS"), 4, 0.45),
-        nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
-        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 20),
-    ]
-    cascodes = [
         nmos("XMNCL", n("MIRROR VBNC FOLDL VSS"), 4, 4),
-        nmos("XMNCR", n("VC GNC FOLDR VSS"), 4, 4),
-        nmos("XMNCD", n("VO_CTL GNCD FOLDR VSS"), 4, 4),
+        nmos("XMB", n("IB IB SB VSS"), 4, 12),
+        nmos("XSB", n("SB VO_CTL VSS VSS"), 4, 0.45),
+        nmos("XMBP", n("VBP IB VSS VSS"), 2, 12),
+        nmos("XMBC", n("VBPC IB VSS VSS"), 2, 12),
+        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 20),
+        nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
         nmos("XWI", n("WINB WIN VSS VSS"), 0.5, 0.45),
+        Meet(n("GNC")), cascode_n, Meet(n("GNCD")), dump_n,
+    ]
+    sources = [
+        pmos("XST", n("TAIL_TOP AWAKE_B VO_CTL VO_CTL"), 4, 0.4),
+        pmos("XMT", n("TAIL VBP TAIL_TOP VO_CTL"), 6, 4),
+    ] + abba("p", ("XM1", n("FOLDL INP TAIL TAIL")), ("XM2", n("FOLDR INN TAIL TAIL")), n("TAIL"), 16, 3) + [
+        pmos("XMPCL", n("MIRROR VBPC TOPL TOPL"), 4, 1),
+        pmos("XMTL", n("TOPL MIRROR VO_CTL VO_CTL"), 4, 12),
+        pmos("XMTR", n("TOPR MIRROR VO_CTL VO_CTL"), 4, 12),
+        Meet(n("GNC")),
         nmos("XSNP", n("VBNC WIN GNC VSS"), 0.5, 0.45),
         nmos("XSNN", n("GNC WINB VSS VSS"), 0.5, 0.45),
-        nmos("XSPP", n("VBPC WIN GPC VSS"), 0.5, 0.45),
+        pmos("XSNPP", n("VBNC WINB GNC VO_CTL"), 1, 0.4),
+        Meet(n("GNCD")),
         nmos("XDNP", n("VBNC WINB GNCD VSS"), 0.5, 0.45),
         nmos("XDNN", n("GNCD WIN VSS VSS"), 0.5, 0.45),
-        nmos("XDPP", n("VBPC WINB GPCD VSS"), 0.5, 0.45),
-    ]
-    pair = abba("p", ("XM1", n("FOLDL INP TAIL TAIL")), ("XM2", n("FOLDR INN TAIL TAIL")), n("TAIL"), 16, 3)
-    sources = [
-        pmos("XMT", n("TAIL VBP TAIL_TOP VO_CTL"), 6, 4),
-        pmos("XST", n("TAIL_TOP AWAKE_B VO_CTL VO_CTL"), 4, 0.4),
+        pmos("XDNPP", n("VBNC WIN GNCD VO_CTL"), 1, 0.4),
+        Meet(n("GPC")), cascode_p, Meet(n("GPCD")), dump_p,
+        pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 1, 0.4),
         pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
         pmos("XMPB", n("VBP VBP VO_CTL VO_CTL"), 1, 4),
         pmos("XMBN", n("VBNC VBP VO_CTL VO_CTL"), 1, 4),
         pmos("XMCP", n("VBPC VBPC VO_CTL VO_CTL"), 0.5, 6),
-        pmos("XMTL", n("TOPL MIRROR VO_CTL VO_CTL"), 4, 12),
-        pmos("XMTR", n("TOPR MIRROR VO_CTL VO_CTL"), 4, 12),
-        pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 1, 0.4),
-        pmos("XSNPP", n("VBNC WINB GNC VO_CTL"), 1, 0.4),
+    ]
+    switches = [
+        Meet(n("GPC")),
+        nmos("XSPP", n("VBPC WIN GPC VSS"), 0.5, 0.45),
         pmos("XSPPP", n("VBPC WINB GPC VO_CTL"), 1, 0.4),
         pmos("XSPN", n("GPC WIN VO_CTL VO_CTL"), 0.5, 0.4),
-        pmos("XDNPP", n("VBNC WIN GNCD VO_CTL"), 1, 0.4),
+        Meet(n("GPCD")),
+        nmos("XDPP", n("VBPC WINB GPCD VSS"), 0.5, 0.45),
         pmos("XDPPP", n("VBPC WIN GPCD VO_CTL"), 1, 0.4),
         pmos("XDPN", n("GPCD WINB VO_CTL VO_CTL"), 0.5, 0.4),
-        pmos("XMPCL", n("MIRROR VBPC TOPL TOPL"), 4, 1),
-        pmos("XMPCR", n("VC GPC TOPR TOPR"), 4, 1),
-        pmos("XMPCD", n("VSS GPCD TOPR TOPR"), 4, 1),
     ]
     caps = [
         Cap("XCC", n("VC VSS"), 25.8, 25.8),
         Cap("XCBN", n("VBNC VSS"), 16, 16),
         Cap("XCBP", n("VBPC VO_CTL"), 16, 16),
     ]
-    return sinks + cascodes, pair + sources, caps
+    return sinks, sources, switches, caps
 
 
 def follower(n):
@@ -769,6 +823,8 @@ def edge_logic(n):
 
 
 PORTS = "AC VO GP EN AWAKE FREEZE OUT VC_ON VC_OFF IB VO_CTL VSS".split()
+# hold nodes and control voltages, kept clear of other wires so that no edge kicks them
+QUIET = {"AC_ON", "VO_ON", "AC_OFF", "VO_OFF", "VC_ON", "VC_OFF"}
 INNER = ("AC_LS VO_LS CLK_ON CLK_OFF AC_ON VO_ON AC_OFF VO_OFF WIN_ON WIN_OFF S_ON S_OFF VG_ON VG_OFF "
          "IB_LS IB_EAON IB_EAOFF IB_CMP IB_FOL PBIAS").split()
 
@@ -794,8 +850,8 @@ def floorplan():
     bias_sinks, bias_sources = bias(top)
     shifter_signal, shifter_sinks = level_shifters(shifter_ac, shifter_vo)
     lower_holds, upper_holds = hold_caps(sampler_on, sampler_off)
-    on_sinks, on_sources, on_caps = error_amp(amp_on)
-    off_sinks, off_sources, off_caps = error_amp(amp_off)
+    on_sinks, on_sources, on_switches, on_caps = error_amp(amp_on)
+    off_sinks, off_sources, off_switches, off_caps = error_amp(amp_off)
     follow_on_sinks, follow_on_sources, follow_on_caps = follower(follow_on)
     follow_off_sinks, follow_off_sources, follow_off_caps = follower(follow_off)
     comp_sinks, comp_sources, comp_offsets, comp_resistors = comparator(comp)
@@ -803,22 +859,23 @@ def floorplan():
     switches = sampler_switches(sampler_on) + sampler_switches(sampler_off)
 
     return [
-        Row(on_caps, [Split()], follow_on_caps + follow_off_caps),
+        Row(on_caps, [Split()], follow_on_caps),
         Row(on_sinks, [Split()], follow_on_sinks),
         Row(on_sources, [Split()], follow_on_sources),
-        Row(lower_holds, [Split()], follow_off_sinks),
-        Row(upper_holds, [Split()], follow_off_sources),
-        Row(switches + bias_sinks, [Split()], comp_resistors),
-        Row(shifter_signal, [Split()], comp_sinks),
-        Row(shifter_sinks, [Split()], comp_sources),
-        Row(bias_sources, [Split()], comp_offsets),
+        Row(lower_holds, on_switches, [Split()], comp_resistors),
+        Row(upper_holds, [Split()], comp_sinks),
+        Row(switches + bias_sinks, [Split()], comp_sources),
+        Row(shifter_signal, [Split()], comp_offsets),
+        Row(shifter_sinks, [Split()], follow_off_sinks),
+        Row(bias_sources, [Split()], follow_off_sources),
+        Row(off_sinks, [Split()], follow_off_caps),
         Row(off_sources, [Split()], edge_caps),
-        Row(off_sinks, [Split()], edge_resistors),
-        Row(off_caps, [Split()], edge_sinks),
+        Row(off_caps, off_switches, [Split()], edge_resistors),
+        Row([Split()], edge_sinks),
         Row([Split()], edge_sources),
     ]
 
 
 if __name__ == "__main__":
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    build("halfside", floorplan(), PORTS, os.path.join(root, "build", "layout", "halfside.gds"))
+    build("halfside", floorplan(), PORTS, QUIET, os.path.join(root, "build", "layout", "halfside.gds"))
