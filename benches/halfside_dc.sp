@@ -2,10 +2,11 @@ halfside_dc: input-referred offset of the on and off sampler and error-amplifier
 .include ../ip/halfside.spice
 
 * The windows are one-shots, so the offset is found in short transients rather
-* than a DC sweep. AC is held at VO plus a DC input, GP makes one full carrier
-* cycle of real edges, and each amplifier integrates its sampled input on C_C in
-* its own window. The offset is the input at which a control voltage neither
-* rises nor falls over the second cycle, found by interpolation between runs.
+* than a DC sweep. AC is held at VO plus a DC input, GP makes a carrier cycle of
+* real edges after a first one that settles the samplers and bias nodes, and each
+* amplifier integrates its sampled input on C_C in its own window. The offset is
+* the input at which a control voltage neither rises nor falls over the second
+* cycle, found by interpolation between runs.
 
 * supplies and bias
 VDD vo_ctl 0 {vdd}
@@ -33,17 +34,16 @@ COUT out 0 100f
 .option rshunt=1e11
 
 .ic v(vc_on)=0.8 v(vc_off)=0.8
-.nodeset v(xhs.xeon.vbnc)=1.15 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.15 v(xhs.xeoff.vbpc)=0.55
+.nodeset v(xhs.xeon.vbnc)=1.35 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.35 v(xhs.xeoff.vbpc)=0.55
 
 .control
-set period = 147.49e-9
 let first = 147.49e-9 + 10e-9
 let last = 2*147.49e-9 + 10e-9
 set from_time = $&first
 set to_time = $&last
 save v(vc_on) v(vc_off)
 
-* one transient at a given input; each path's drift over the second cycle
+* drift of each path over the second cycle at -6 and +6 mV
 alter VAC dc=-6m
 tran 0.1n $to_time 0 0.5n
 meas tran on_a find v(vc_on) at=$from_time
@@ -102,10 +102,6 @@ let on_gain = ($on_high - $on_low)/12m
 let off_gain = ($off_high - $off_low)/12m
 let offset_on = 1000*$on_final
 let offset_off = 1000*$off_final
-echo "on_low_mv = $on_low"
-echo "on_high_mv = $on_high"
-echo "off_low_mv = $off_low"
-echo "off_high_mv = $off_high"
 echo "on_drift_per_mv = $&on_gain"
 echo "off_drift_per_mv = $&off_gain"
 echo "offset_mv = $&offset_on"

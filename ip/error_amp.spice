@@ -16,32 +16,36 @@ XST TAIL_TOP AWAKE_B VO_CTL VO_CTL sg13_hv_pmos w=4u l=0.4u $ tail switch
 XMB IB IB SB VSS sg13_hv_nmos w=4u l=12u $ 1 uA reference, same L as the folding sinks
 XMBP VBP IB VSS VSS sg13_hv_nmos w=2u l=12u $ 0.5 uA into the PMOS reference
 XMPB VBP VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ PMOS reference diode
-XMBN VBNC VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ 0.5 uA into the NMOS cascode bias
-XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=20u $ VBNC near 1.2 V keeps the folding sinks saturated and lets VC go down to about 0.5 V
-XMBC VBPC IB VSS VSS sg13_hv_nmos w=2u l=12u $ 0.5 uA out of the PMOS cascode bias
-XMCP VBPC VBPC VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=6u $ VBPC near 0.55 V, output swings to 1.6 V
-* The gated cascode gates share charge with these weak bias nodes at every window
-* edge, so both are decoupled to keep the first nanoseconds of the window at full current.
+XMBN VBNC VBP VO_CTL VO_CTL sg13_hv_pmos w=2u l=4u $ 1 uA into the NMOS cascode bias
+XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=18u $ VBNC near 1.35 V, so an empty C_C is pulled up into the output range through the cascode
+XMBC VBPC IB VSS VSS sg13_hv_nmos w=4u l=12u $ 1 uA out of the PMOS cascode bias
+XMCP VBPC VBPC VO_CTL VO_CTL sg13_hv_pmos w=1u l=6u $ VBPC near 0.55 V, output swings to 1.6 V
+* The gated cascode gates take their charge from these bias nodes at every window
+* edge, about 0.3 uA on average at 6.78 MHz. The nodes are decoupled and fed with
+* 1 uA each, or they sag and the folding sinks fall into triode.
 XCBN VBNC VSS cap_cmim w=16u l=16u $ 0.4 pF
 XCBP VBPC VO_CTL cap_cmim w=16u l=16u $ 0.4 pF
 
 * input pair
-XMT TAIL VBP TAIL_TOP VO_CTL sg13_hv_pmos w=6u l=4u $ 3 uA tail
-XM1 FOLDL INP TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ 48 um2 for about 1.4 mV sigma
-XM2 FOLDR INN TAIL TAIL sg13_hv_pmos w=16u l=3u ng=2 $ twin of XM1
+* The pair wells sit on VO_CTL. On the tail they added their well capacitance to
+* a node that slews about 0.4 V at every on-sample, which starved the pair for
+* most of the window.
+XMT TAIL VBP TAIL_TOP VO_CTL sg13_hv_pmos w=4u l=4u $ 2 uA tail, a third below the sinks so the top mirror never turns off
+XM1 FOLDL INP TAIL VO_CTL sg13_hv_pmos w=16u l=3u ng=2 $ 48 um2 for about 1.4 mV sigma
+XM2 FOLDR INN TAIL VO_CTL sg13_hv_pmos w=16u l=3u ng=2 $ twin of XM1
 
 * folding sinks
 XMFL FOLDL IB SFL VSS sg13_hv_nmos w=12u l=12u $ 3 uA, 144 um2, long for matching
 XMFR FOLDR IB SFR VSS sg13_hv_nmos w=12u l=12u $ twin of XMFL
 
 * cascodes, 1.5 uA each at balance
-XMNCL MIRROR VBNC FOLDL VSS sg13_hv_nmos w=4u l=4u $ long for 60 dB
-XMNCR VC GNC FOLDR VSS sg13_hv_nmos w=4u l=4u $ twin of XMNCL
-XMPCL MIRROR VBPC TOPL TOPL sg13_hv_pmos w=4u l=1u $ own well, low drop at 1.5 uA
-XMPCR VC GPC TOPR TOPR sg13_hv_pmos w=4u l=1u $ twin of XMPCL
+XMNCL MIRROR VBNC FOLDL VSS sg13_hv_nmos w=2u l=2u $ small gate, long enough for 60 dB
+XMNCR VC GNC FOLDR VSS sg13_hv_nmos w=2u l=2u $ twin of XMNCL
+XMPCL MIRROR VBPC TOPL TOPL sg13_hv_pmos w=2u l=1u $ own well, small gate
+XMPCR VC GPC TOPR TOPR sg13_hv_pmos w=2u l=1u $ twin of XMPCL
 * top mirror
-XMTL TOPL MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=12u $ 48 um2, long for matching
-XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=12u $ twin of XMTL
+XMTL TOPL MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=3u $ small gate, settles within a few ns of the window opening
+XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=3u $ twin of XMTL
 
 * window gating
 * Outside the window the output branch currents are steered to the rails instead of
@@ -49,8 +53,8 @@ XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=12u $ twin of XMTL
 * time or charge dump when the window opens.
 XWI WINB WIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
 XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
-XMNCD VO_CTL GNCD FOLDR VSS sg13_hv_nmos w=4u l=4u $ copy of XMNCR
-XMPCD VSS GPCD TOPR TOPR sg13_hv_pmos w=4u l=1u $ copy of XMPCR
+XMNCD VO_CTL GNCD FOLDR VSS sg13_hv_nmos w=2u l=2u $ copy of XMNCR
+XMPCD VSS GPCD TOPR TOPR sg13_hv_pmos w=2u l=1u $ copy of XMPCR
 * cascode gate switches
 * The bias side of each switch is a transmission gate, because an NMOS switch
 * alone passes only about 0.85 V of the 1.2 V VBNC.

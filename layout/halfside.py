@@ -637,32 +637,32 @@ def error_amp(n):
     # The window gating hands the branch current between a cascode and its dump copy. Load on
     # their gate nodes delays that handover, which leaves a charge on C_C at every window:
     # 15 fF on each of the four nodes moved the off path by 19 mV, so they stay short.
-    cascode_n = nmos("XMNCR", n("VC GNC FOLDR VSS"), 4, 4)
-    dump_n = nmos("XMNCD", n("VO_CTL GNCD FOLDR VSS"), 4, 4)
-    cascode_p = pmos("XMPCR", n("VC GPC TOPR TOPR"), 4, 1)
-    dump_p = pmos("XMPCD", n("VSS GPCD TOPR TOPR"), 4, 1)
+    cascode_n = nmos("XMNCR", n("VC GNC FOLDR VSS"), 2, 2)
+    dump_n = nmos("XMNCD", n("VO_CTL GNCD FOLDR VSS"), 2, 2)
+    cascode_p = pmos("XMPCR", n("VC GPC TOPR TOPR"), 2, 1)
+    dump_p = pmos("XMPCD", n("VSS GPCD TOPR TOPR"), 2, 1)
     sinks = [
         nmos("XSFL", n("SFL AWAKE VSS VSS"), 4, 0.45),
         nmos("XMFL", n("FOLDL IB SFL VSS"), 12, 12),
         nmos("XMFR", n("FOLDR IB SFR VSS"), 12, 12),
         nmos("XSFR", n("SFR AWAKE VSS VSS"), 4, 0.45),
-        nmos("XMNCL", n("MIRROR VBNC FOLDL VSS"), 4, 4),
+        nmos("XMNCL", n("MIRROR VBNC FOLDL VSS"), 2, 2),
         nmos("XMB", n("IB IB SB VSS"), 4, 12),
         nmos("XSB", n("SB VO_CTL VSS VSS"), 4, 0.45),
         nmos("XMBP", n("VBP IB VSS VSS"), 2, 12),
-        nmos("XMBC", n("VBPC IB VSS VSS"), 2, 12),
-        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 20),
+        nmos("XMBC", n("VBPC IB VSS VSS"), 4, 12),
+        nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 18),
         nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
         nmos("XWI", n("WINB WIN VSS VSS"), 0.5, 0.45),
         Meet(n("GNC")), cascode_n, Meet(n("GNCD")), dump_n,
     ]
     sources = [
         pmos("XST", n("TAIL_TOP AWAKE_B VO_CTL VO_CTL"), 4, 0.4),
-        pmos("XMT", n("TAIL VBP TAIL_TOP VO_CTL"), 6, 4),
-    ] + abba("p", ("XM1", n("FOLDL INP TAIL TAIL")), ("XM2", n("FOLDR INN TAIL TAIL")), n("TAIL"), 16, 3) + [
-        pmos("XMPCL", n("MIRROR VBPC TOPL TOPL"), 4, 1),
-        pmos("XMTL", n("TOPL MIRROR VO_CTL VO_CTL"), 4, 12),
-        pmos("XMTR", n("TOPR MIRROR VO_CTL VO_CTL"), 4, 12),
+        pmos("XMT", n("TAIL VBP TAIL_TOP VO_CTL"), 4, 4),
+    ] + abba("p", ("XM1", n("FOLDL INP TAIL VO_CTL")), ("XM2", n("FOLDR INN TAIL VO_CTL")), "VO_CTL", 16, 3) + [
+        pmos("XMPCL", n("MIRROR VBPC TOPL TOPL"), 2, 1),
+        pmos("XMTL", n("TOPL MIRROR VO_CTL VO_CTL"), 4, 3),
+        pmos("XMTR", n("TOPR MIRROR VO_CTL VO_CTL"), 4, 3),
         Meet(n("GNC")),
         nmos("XSNP", n("VBNC WIN GNC VSS"), 0.5, 0.45),
         nmos("XSNN", n("GNC WINB VSS VSS"), 0.5, 0.45),
@@ -675,8 +675,8 @@ def error_amp(n):
         pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 1, 0.4),
         pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
         pmos("XMPB", n("VBP VBP VO_CTL VO_CTL"), 1, 4),
-        pmos("XMBN", n("VBNC VBP VO_CTL VO_CTL"), 1, 4),
-        pmos("XMCP", n("VBPC VBPC VO_CTL VO_CTL"), 0.5, 6),
+        pmos("XMBN", n("VBNC VBP VO_CTL VO_CTL"), 2, 4),
+        pmos("XMCP", n("VBPC VBPC VO_CTL VO_CTL"), 1, 6),
     ]
     switches = [
         Meet(n("GPC")),
