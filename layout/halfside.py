@@ -653,7 +653,6 @@ def error_amp(n):
         nmos("XMBC", n("VBPC IB VSS VSS"), 4, 12),
         nmos("XMCN", n("VBNC VBNC VSS VSS"), 0.5, 18),
         nmos("XAWN", n("AWAKE_B AWAKE VSS VSS"), 0.5, 0.45),
-        nmos("XWI", n("WINB WIN VSS VSS"), 0.5, 0.45),
         Meet(n("GNC")), cascode_n, Meet(n("GNCD")), dump_n,
     ]
     sources = [
@@ -672,13 +671,16 @@ def error_amp(n):
         nmos("XDNN", n("GNCD WIN VSS VSS"), 0.5, 0.45),
         pmos("XDNPP", n("VBNC WIN GNCD VO_CTL"), 1, 0.4),
         Meet(n("GPC")), cascode_p, Meet(n("GPCD")), dump_p,
-        pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 1, 0.4),
         pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
         pmos("XMPB", n("VBP VBP VO_CTL VO_CTL"), 1, 4),
         pmos("XMBN", n("VBNC VBP VO_CTL VO_CTL"), 2, 4),
         pmos("XMCP", n("VBPC VBPC VO_CTL VO_CTL"), 1, 6),
     ]
+    # The window inverter drives six switch gates in two rows, and its output lands in the
+    # channel of the first three, so it sits here between the two groups.
     switches = [
+        nmos("XWI", n("WINB WIN VSS VSS"), 0.5, 0.45),
+        pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 1, 0.4),
         Meet(n("GPC")),
         nmos("XSPP", n("VBPC WIN GPC VSS"), 0.5, 0.45),
         pmos("XSPPP", n("VBPC WINB GPC VO_CTL"), 1, 0.4),
