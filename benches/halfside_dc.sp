@@ -26,13 +26,13 @@ CGP gp 0 1p
 XHS ac vo gp en awake freeze out vc_on vc_off ib vo_ctl 0 halfside
 COUT out 0 100f
 
-* The control voltages start at mid-range so that both amplifiers work in their
-* linear range. The edge logic has no latch, and GP starts high.
 * The hold and control capacitors float at DC while their switches and windows
 * are shut, so every node gets 100 Gohm to ground. Without it the operating point
 * fails and ngspice falls back to a transient one, which ignores .ic.
 .option rshunt=1e11
 
+* The control voltages start at mid-range so that both amplifiers work in their
+* linear range. The edge logic has no latch, and GP starts high.
 .ic v(vc_on)=0.8 v(vc_off)=0.8
 .nodeset v(xhs.xeon.vbnc)=1.35 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.35 v(xhs.xeoff.vbpc)=0.55
 

@@ -810,7 +810,7 @@ def edge_logic(n):
         pmos("XP19", n("EN_WAIT EN_TIMER VO_CTL VO_CTL"), 1, 0.4),
     ]
     resistors = [
-        Res("XR1", n("S_OFF GP_DELAY_RC VSS"), 0.5, 67, 3),
+        Res("XR1", n("S_OFF GP_DELAY_RC VSS"), 0.5, 54, 3),
         Res("XR2", n("GP_DELAY ON_TIMER VSS"), 0.5, 520, 25),
         Res("XR3", n("S_OFF OFF_TIMER VSS"), 0.5, 520, 25),
         Res("XR4", n("EN EN_TIMER VSS"), 0.5, 1230, 59),
