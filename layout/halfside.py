@@ -635,8 +635,8 @@ def error_amp(n):
     bottom. Each gate node's switches sit right above its cascode, in the next row, so that the
     node is one short track in the channel between them."""
     # The window gating hands the branch current between a cascode and its dump copy. Load on
-    # their gate nodes delays that handover, which leaves a charge on C_C at every window:
-    # 15 fF on each of the four nodes moved the off path by 19 mV, so they stay short.
+    # their gate nodes delays that handover and leaves a charge on C_C at every window, so
+    # these nodes are kept short.
     cascode_n = nmos("XMNCR", n("VC GNC FOLDR VSS"), 2, 2)
     dump_n = nmos("XMNCD", n("VO_CTL GNCD FOLDR VSS"), 2, 2)
     cascode_p = pmos("XMPCR", n("VC GPC TOPR TOPR"), 2, 1)
@@ -833,7 +833,8 @@ INNER = ("AC_LS VO_LS CLK_ON CLK_OFF AC_ON VO_ON AC_OFF VO_OFF WIN_ON WIN_OFF S_
 
 def floorplan():
     """Two columns of rows. Left, from the bottom: on amplifier, hold capacitors, samplers and
-    shifters, off amplifier. Right: control-voltage followers, comparator, edge logic."""
+    shifters, off amplifier. Right: on follower, comparator, off follower, edge logic. Each
+    follower sits level with its amplifier."""
     top = scope("", {name: name for name in PORTS + INNER})
     rails = {"VO_CTL": "VO_CTL", "VSS": "VSS", "AWAKE": "AWAKE"}
     sampler_on = scope("XSON", dict(rails, A="AC_LS", B="VO_LS", CLK="CLK_ON", A_S="AC_ON", B_S="VO_ON"))
