@@ -33,16 +33,16 @@ XRB1 S1 VSS VO VO_CTL sg13_hv_pmos w=0.5u l=5u $ weak bound, the pair's headroom
 XRB4 S4 VSS VO VO_CTL sg13_hv_pmos w=0.5u l=5u $ twin of XRB1
 XRF1 S1 VC_ON VO VO_CTL sg13_hv_pmos w=2u l=0.8u $ fine, weak so the law spans most of VC_ON
 XRF4 S4 VC_ON VO VO_CTL sg13_hv_pmos w=2u l=0.8u $ twin of XRF1
-XRC1 S1 VC_OFF VO VO_CTL sg13_hv_pmos w=0.8u l=2u $ coarse, 1/75 of the off device
-XRC4 S4 VC_OFF VO VO_CTL sg13_hv_pmos w=0.8u l=2u $ twin of XRC1
+XRC1 S1 VC_OFF VO VO_CTL sg13_hv_pmos w=1.1u l=2u $ coarse, ratio 54 to 91 to the off device at every corner
+XRC4 S4 VC_OFF VO VO_CTL sg13_hv_pmos w=1.1u l=2u $ twin of XRC1
 XSW1 S1 S_ON VO VO_CTL sg13_hv_pmos w=20u l=0.4u $ shorts the network, 2 mV left at 6 uA
 XSW4 S4 S_ON VO VO_CTL sg13_hv_pmos w=20u l=0.4u $ twin of XSW1
 
 * off-offset network, AC side of each pair
 XRB2 AC S2 VSS rppd w=1u l=39u $ 10 kohm, bounds the off-offset at 60 mV
 XRB3 AC S3 VSS rppd w=1u l=39u $ twin of XRB2
-XRO2 S2 VC_OFF AC VO_CTL sg13_hv_pmos w=13u l=1u $ about 5 mV at VC_OFF = 0, 1 um keeps the threshold near the coarse one
-XRO3 S3 VC_OFF AC VO_CTL sg13_hv_pmos w=13u l=1u $ twin of XRO2
+XRO2 S2 VC_OFF AC VO_CTL sg13_hv_pmos w=18u l=1u $ about 4 mV at VC_OFF = 0, 1 um keeps the threshold near the coarse one
+XRO3 S3 VC_OFF AC VO_CTL sg13_hv_pmos w=18u l=1u $ twin of XRO2
 XSW2 S2 S_OFF AC VO_CTL sg13_hv_pmos w=20u l=0.4u $ shorts the network, 2 mV left at 6 uA
 XSW3 S3 S_OFF AC VO_CTL sg13_hv_pmos w=20u l=0.4u $ twin of XSW2
 

@@ -7,10 +7,10 @@ XN1 S_OFF GP VSS VSS sg13_hv_nmos w=8u l=0.45u $ drives two 20 um offset switche
 
 * GP delayed for the off-sample
 * The off-sample is taken about 3 ns after GP rises, once MP is off and AC has
-* started to fall. The off-loop nulls the sampled AC minus VO, so the hold delay
-* sets where turn-off settles: 15, 25, 35 and 52 kohm gave +1.9, +1.4, +0.8 and
-* -2.2 ns in the closed-loop bench at tt.
-XR1 S_OFF GP_DELAY_RC VSS rppd w=0.5u l=54u $ 28 kohm
+* started to fall. The off-loop nulls the sampled AC minus VO, so this delay sets
+* where turn-off settles, and steeply: at tt 25 kohm settles 1.4 ns late and
+* 52 kohm 2.2 ns early.
+XR1 S_OFF GP_DELAY_RC VSS rppd w=0.5u l=46u $ 24 kohm, the best balance of slow and fast
 XC1 GP_DELAY_RC VSS cap_cmim w=4.5u l=4.5u $ 30 fF, hold about 3 ns after GP
 XP2 GP_DELAY GP_DELAY_RC VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ five gate loads
 XN2 GP_DELAY GP_DELAY_RC VSS VSS sg13_hv_nmos w=1u l=0.45u $ five gate loads

@@ -750,14 +750,14 @@ def comparator(n):
         pmos("XRB4", n("S4 VSS VO VO_CTL"), 0.5, 5),
         pmos("XRF1", n("S1 VC_ON VO VO_CTL"), 2, 0.8),
         pmos("XRF4", n("S4 VC_ON VO VO_CTL"), 2, 0.8),
-        pmos("XRC1", n("S1 VC_OFF VO VO_CTL"), 0.8, 2),
-        pmos("XRC4", n("S4 VC_OFF VO VO_CTL"), 0.8, 2),
+        pmos("XRC1", n("S1 VC_OFF VO VO_CTL"), 1.1, 2),
+        pmos("XRC4", n("S4 VC_OFF VO VO_CTL"), 1.1, 2),
         pmos("XSW1", n("S1 S_ON VO VO_CTL"), 20, 0.4, 2),
         pmos("XSW4", n("S4 S_ON VO VO_CTL"), 20, 0.4, 2),
     ]
     off_offset = [
-        pmos("XRO2", n("S2 VC_OFF AC VO_CTL"), 13, 1),
-        pmos("XRO3", n("S3 VC_OFF AC VO_CTL"), 13, 1),
+        pmos("XRO2", n("S2 VC_OFF AC VO_CTL"), 18, 1),
+        pmos("XRO3", n("S3 VC_OFF AC VO_CTL"), 18, 1),
         pmos("XSW2", n("S2 S_OFF AC VO_CTL"), 20, 0.4, 2),
         pmos("XSW3", n("S3 S_OFF AC VO_CTL"), 20, 0.4, 2),
     ]
@@ -810,7 +810,7 @@ def edge_logic(n):
         pmos("XP19", n("EN_WAIT EN_TIMER VO_CTL VO_CTL"), 1, 0.4),
     ]
     resistors = [
-        Res("XR1", n("S_OFF GP_DELAY_RC VSS"), 0.5, 54, 3),
+        Res("XR1", n("S_OFF GP_DELAY_RC VSS"), 0.5, 46, 3),
         Res("XR2", n("GP_DELAY ON_TIMER VSS"), 0.5, 520, 25),
         Res("XR3", n("S_OFF OFF_TIMER VSS"), 0.5, 520, 25),
         Res("XR4", n("EN EN_TIMER VSS"), 0.5, 1230, 59),
