@@ -7,7 +7,7 @@ COSIM := build/cosim/mode_controller.vvp
 RTL := rtl/mode_controller.sv rtl/mode_controller_cosim.sv
 SIM_RUNS := build/signoff/tiarect.sim.rectifier/spec/rectifier
 
-.PHONY: all cosim test pytest signoff sim plots crossings clean
+.PHONY: all cosim layout test pytest signoff sim plots crossings clean
 
 all: cosim
 
@@ -17,13 +17,19 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s mode_controller_cosim -o $@ $(RTL)
 
+# drawn half side, GDS only under build/
+layout:
+	klayout -b -r layout/halfside.py
+
 pytest:
 	$(PYTHON) -m pytest
 
-signoff: cosim
-	signoff run signoff/tiarect.toml -j $(JOBS)
+# every configuration in signoff/, the whole circuit first; a failed one does not stop the next
+CONFIGS := signoff/tiarect.toml $(filter-out signoff/tiarect.toml %.limits.toml,$(wildcard signoff/*.toml))
+signoff: cosim layout
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
-test: cosim pytest signoff
+test: cosim layout pytest signoff
 
 sim: cosim
 	signoff sim signoff/tiarect.toml rectifier --corner tt --at rload=50,500
