@@ -1,9 +1,12 @@
 * Start state of every whole-circuit bench
 
 * hold and control capacitors empty
+* The on-samplers are left out. With GP high they track from the start, so a 0 V start
+* on their hold capacitors pulled both shifter outputs of a side to ground through the
+* switch, and the operating point failed.
 .ic v(xdut.vc_on1)=0 v(xdut.vc_off1)=0 v(xdut.vc_on2)=0 v(xdut.vc_off2)=0
-.ic v(xdut.xside1.ac_on)=0 v(xdut.xside1.vo_on)=0 v(xdut.xside1.ac_off)=0 v(xdut.xside1.vo_off)=0
-.ic v(xdut.xside2.ac_on)=0 v(xdut.xside2.vo_on)=0 v(xdut.xside2.ac_off)=0 v(xdut.xside2.vo_off)=0
+.ic v(xdut.xside1.ac_off)=0 v(xdut.xside1.vo_off)=0
+.ic v(xdut.xside2.ac_off)=0 v(xdut.xside2.vo_off)=0
 
 * shunt latch clear, ramp capacitor empty
 * RAMP_RST, held high through the controller's reset, puts the ramp on its pedestal within the
