@@ -24,6 +24,13 @@
 .param ea_start={ramp_base + duty_start*ramp_span}
 .ic v(xdut.xerror.nc1)={ea_start} v(xdut.xerror.fb)={ea_start} v(xdut.xerror.v2)={ea_start+0.62}
 
+* logic state after the shunt latch's clear
+* With Q low, GS is low, so AWAKE and EN are high, and AC far below VO keeps both comparator
+* outputs low and MP off. WAKE is low while the controller is in reset. Without these guesses
+* the solver wandered through the half sides' sleep states and gmin stepping failed.
+.nodeset v(xdut.gs)=0 v(xdut.awake)=1.8 v(xdut.en)=1.8 v(xdut.wake)=0
+.nodeset v(xdut.out1)=0 v(xdut.out2)=0 v(xdut.gp1)=1.8 v(xdut.gp2)=1.8
+
 * operating-point guess for the floating tank
 * At DC the tank is a short across AC1 and AC2 whose common mode only microamps of leakage into
 * the 1 Mohm bleeders set, and gmin stepping failed there. The guess helps the solver and fixes
