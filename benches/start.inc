@@ -1,9 +1,12 @@
 * Start state of every whole-circuit bench
 
 * hold and control capacitors empty
+* The on-samplers are left out. With GP high they track from the start, so a 0 V start
+* on their hold capacitors pulled both shifter outputs of a side to ground through the
+* switch, and the operating point failed.
 .ic v(xdut.vc_on1)=0 v(xdut.vc_off1)=0 v(xdut.vc_on2)=0 v(xdut.vc_off2)=0
-.ic v(xdut.xside1.ac_on)=0 v(xdut.xside1.vo_on)=0 v(xdut.xside1.ac_off)=0 v(xdut.xside1.vo_off)=0
-.ic v(xdut.xside2.ac_on)=0 v(xdut.xside2.vo_on)=0 v(xdut.xside2.ac_off)=0 v(xdut.xside2.vo_off)=0
+.ic v(xdut.xside1.ac_off)=0 v(xdut.xside1.vo_off)=0
+.ic v(xdut.xside2.ac_off)=0 v(xdut.xside2.vo_off)=0
 
 * shunt latch clear, ramp capacitor empty
 * RAMP_RST, held high through the controller's reset, puts the ramp on its pedestal within the
@@ -20,6 +23,13 @@
 .param duty_start={min(1.8/(rload*i1x), 1)}
 .param ea_start={ramp_base + duty_start*ramp_span}
 .ic v(xdut.xerror.nc1)={ea_start} v(xdut.xerror.fb)={ea_start} v(xdut.xerror.v2)={ea_start+0.62}
+
+* logic state after the shunt latch's clear
+* With Q low, GS is low, so AWAKE and EN are high, and AC far below VO keeps both comparator
+* outputs low and MP off. WAKE is low while the controller is in reset. Without these guesses
+* the solver wandered through the half sides' sleep states and gmin stepping failed.
+.nodeset v(xdut.gs)=0 v(xdut.awake)=1.8 v(xdut.en)=1.8 v(xdut.wake)=0
+.nodeset v(xdut.out1)=0 v(xdut.out2)=0 v(xdut.gp1)=1.8 v(xdut.gp2)=1.8
 
 * operating-point guess for the floating tank
 * At DC the tank is a short across AC1 and AC2 whose common mode only microamps of leakage into
