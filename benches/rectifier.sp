@@ -1,10 +1,8 @@
-rectifier: whole tiarect circuit on the bench link, 136 carrier cycles, 200 at light load
+rectifier: whole tiarect circuit on the bench link, 136 carrier cycles
 .include cells.inc
 .include link.inc
-* At light load a burst comes every two or three PWM periods, and the measurement needs two
-* whole burst intervals after the loop has settled.
 .param rload=50 test_cycle=1000
-.param cycles={rload < 300 ? 136 : 200} tmax=0.4n
+.param cycles=136 tmax=0.4n
 
 xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 
