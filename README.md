@@ -35,51 +35,62 @@ holds the Python that reads the whole-circuit waveforms and prints the figures.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit fa71419 (`signoff run
-signoff/tiarect.toml`, every block simulated from its schematic with the kit's junction areas and
-estimated wire loads). Whole-circuit figures come from the rectifier bench (136 carrier cycles) and
-the testmode bench (170 cycles) on the bench link described in doc/datasheet.md. That run ended
-SIGNOFF FAIL because signoff/pending was still empty. Every miss below now stands in signoff/pending
-with its reason, which should turn the verdict into SIGNOFF OPEN; the clean-clone run of the
-commits that did so had not finished when this table was written.
+The figures below come from `.ci/run` on a clean clone of commit ac453a6
+(`signoff run` on signoff/tiarect.toml and signoff/halfside.toml), with every block simulated from
+its schematic with the kit's junction areas and estimated wire loads, unless a row says
+extracted. Whole-circuit figures come from the rectifier bench (136 carrier cycles) and the
+testmode bench (170 cycles) on the bench link described in doc/datasheet.md. That run ended
+SIGNOFF OPEN: everything that failed stands in signoff/pending with its reason.
+
+No whole-circuit run starts at the slow corner yet, because its operating point fails, and the
+136-cycle runs at 500 ohm hold too few 1X bursts for a measuring window, so those cells are
+empty. The half side is drawn, clean in DRC and LVS, but its extracted offset misses the row, so
+the whole-circuit benches still simulate its schematic.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| V_O with ripple, 50 and 500 ohm | 1.746 to 1.854 V | 1.769 to 1.808 V | 1.806 to 1.815 V at 500 ohm; 50 ohm did not finish | 1.780 to 1.814 V | open (slow run time) |
-| mean V_O, 50 and 500 ohm | 1.746 to 1.854 V | 1.785, 1.803 V | 1.811 V at 500 ohm | 1.798, 1.808 V | typical met; every corner open |
-| PCE at 500 ohm | at least 72 % | 77.2 % | 74.7 % | 69.2 % | missed at fast |
-| PCE at 50 ohm (stretch) | at least 88 % | 92.6 % | | | met |
-| residual on-delay, 50 ohm | within 2 ns | +2.22 to +2.36 ns | did not finish | +2.02 to +2.20 ns | missed |
-| residual off-delay, 50 ohm | within 2 ns | -2.29 to +0.86 ns | did not finish | -0.86 to -0.48 ns | missed at typical |
-| sampler and amplifier offset, 20 samples | within 8 mV | -21.4 to +18.3 mV | -20.0 to +15.7 mV | -22.5 to +20.5 mV | missed |
-| readout error after each step | within 5 mV | -27.0 mV (VC_OFF1), others within 1.7 mV | did not finish | -32.3 mV (VC_OFF1) | missed |
-| pwm_ea phase margin in its network | at least 60 deg | 75.5 deg | 75.0 deg | 76.4 deg | met |
+| V_O with ripple, 50 ohm | 1.746 to 1.854 V | 1.797 to 1.824 V | not measured | 1.766 to 1.800 V | open (slow, 500 ohm) |
+| mean V_O, 50 ohm | 1.746 to 1.854 V | 1.812 V | not measured | 1.782 V | open (slow, 500 ohm) |
+| PCE at 500 ohm | at least 72 % | not measured | not measured | not measured | open |
+| PCE at 50 ohm (stretch) | at least 88 % | 93.9 % | | | met |
+| residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.19 to +0.56 ns | not measured | +0.16 to +0.60 ns | met at tt and fast |
+| residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.62 to +1.15 ns | not measured | +0.66 to +1.41 ns | met at tt and fast |
+| sampler and amplifier offset, 20 samples | within 8 mV | -13.1 to +11.1 mV | -12.0 to +10.5 mV | -14.1 to +11.9 mV | missed |
+| the same, extracted, nominal | within 8 mV | +21.1, -16.8 mV | +20.2, -16.7 mV | +21.6, -17.4 mV | missed |
+| readout error after each step | within 5 mV | READOUT_TT | not measured | READOUT_FAST | open |
+| pwm_ea phase margin in its network | at least 60 deg | 95.5 deg | 96.7 deg | 94.0 deg | met |
 | readout buffer phase margin | at least 60 deg | 70.5 deg | 73.2 deg | 67.4 deg | met |
-| control current | at most 500 uA | 211 uA (50 ohm), 184 uA (500 ohm) | | | met |
+| control current, 50 ohm | at most 500 uA | 215 uA | | | met at 50 ohm |
 | bias start-up | at most 15 us | 6.5 us | 7.1 us | 5.9 us | met |
-| start-up threshold | 1.0 to 1.4 V | 1.208 V | 1.285 V | 1.136 V | met (signoff sim, startup bench) |
+| start-up threshold | 1.0 to 1.4 V | 1.208 V | 1.285 V | 1.136 V | met |
+| control-voltage follower range within 20 mV | 0.1 to 1.0 V | 0.075 to 1.6 V | 0.045 to 1.6 V | 0.10 to 1.6 V | FOLLOWER_STATUS |
 | PWM loop phase margin, model PCE | | | | | model not built yet |
 | logic bench, reset test, flow | | | | | not built yet |
 
-The start-up threshold row failed in that run because its deck did not yet follow the corner's
-supply. The deck was changed and its figures above come from `signoff sim signoff/tiarect.toml
-startup --corner tt,slow,fast` on the schematic. Slow-corner whole-circuit runs take about an
-hour, so the CI configuration stops them at its time limit and lists the rows that need them.
+The extracted offsets are single nominal runs (`signoff sim signoff/halfside.toml halfside_dc
+--corner C --samples 0`); the 20-sample run of signoff/halfside.toml misses the row as well. The
+drawn half side gives zero DRC errors and an LVS match in signoff/halfside.toml, and both planted
+faults (a follower mirror gate on the wrong node, a comparator mirror gate drawn on the wrong net)
+are caught.
 
 ## Set-up and commands
 
 The project runs on a machine with ngspice 45 (with d_cosim and Icarus Verilog support), Icarus
-Verilog, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the
+Verilog, KLayout, Magic and Netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the
 sign-off command that the project needs. `.ci/run` installs the packages that registries serve
 and stops with a message when one of the machine's tools is missing.
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the mode controller and runs the whole circuit at the typical corner at 50 and 500 ohm, printing its figures |
-| `make test` | builds from source, runs the measurement tests, then `signoff run signoff/tiarect.toml` on the whole configuration |
+| `make test` | builds the mode controller and the drawn half side from source, runs the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the half side into build/layout/halfside.gds |
+| `make crossings` | runs every block bench at the four crossings of the specification's ranges (benches/crossings.toml), outside CI |
 
-`signoff run` judges every row of the specification's limits (signoff/tiarect.limits.toml, an
-exact copy of the locked file) at the typical, slow and fast corners. Its last line is the verdict,
+`signoff run` judges every row of the specification's limits (signoff/tiarect.limits.toml and
+signoff/halfside.limits.toml, exact copies of the locked files) at the typical, slow and fast
+corners. signoff/halfside.toml also checks the drawn half side for DRC and LVS and simulates it
+extracted. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason. CI prints that list.
 

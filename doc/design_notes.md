@@ -288,11 +288,22 @@ recorded start-up from V_O = 0 was not built, and no bench prints EA's clamps ye
 | The error amplifiers' cascode bias lines have a second solution near a rail | nodesets of 1.35 V and 0.55 V on VBNC and VBPC |
 
 With these the first half side's whole circuit converged by dynamic gmin stepping at tt and fast,
-and still fell back to the transient operating point at slow. With the second-cut half side
-merged, the operating point falls back at tt as well: op-only runs with rshunt of 1e10 to 1e12,
-100 gmin and source steps, noopiter, and nodesets on STU, GP, OUT, EN, AWAKE and GS all failed
-gmin and source stepping. A transient start with uic stopped with 'timestep too small' at 50 ns.
-Review row D6 therefore stays open (whole_circuit_op in signoff/pending).
+and fell back to the transient operating point at slow.
+
+When the second-cut half side was merged, the operating point failed at tt too, and the transient
+fallback itself stopped with 'timestep too small' at tt and slow. Two things in the shared start
+state caused it. Every sampler hold capacitor was put at 0 V with .ic, but with GP high the
+on-switches are closed and the on-samplers track, so the .ic conductance pulled both shifter
+outputs of a side towards ground (VO_LS at 0.21 V against 0.53 V). The logic around AWAKE also
+had no guess, and Newton wandered into states with GS high and the half sides asleep. The on-hold
+capacitors are therefore no longer forced (they follow their shifters at t = 0, which is the
+circuit's own state with the switch closed), the off-hold and control capacitors still start
+empty, and nodesets give the state that the reset sets (GS low, AWAKE and EN high, WAKE low, the
+comparator outputs low, GP high). We found it by bisection on op-only copies of the generated
+deck, which must use a short transient, because a plain op ignores .ic. With this the operating
+point converges by dynamic gmin stepping at tt and fast. At slow it still falls back to the
+transient operating point, which now converges, and tying AWAKE low does not change that, so the
+cause at slow lies outside the half sides (review row D6 stays open as whole_circuit_op).
 
 ## Run time of the whole circuit, first cut
 
@@ -363,8 +374,66 @@ runs, so the CPU time is the figure to trust):
 
 The 15 CPU-minute budget is missed by a factor of 2.5 to 3.6. What could close it is a device
 evaluation that costs less or a simulator whose Newton retry lets TMAX grow to 2 ns, and neither
-is in reach in this project, so the budget stays open (whole_circuit_runtime in
-signoff/pending). CI as configured makes nine whole-circuit runs (the 500 ohm runs are 200 cycles
-long) and 120 mismatch samples of halfside_dc, about 560 CPU-minutes. On the eight-core machine
-that is about 75 minutes of wall time, inside the 120 minutes that CI has but not on a two-core
-machine.
+is in reach in this project, so the budget stays open (whole_circuit_runtime in signoff/pending).
+
+With the second-cut half side the clean-clone CI run of commit ac453a6 (eight simulations at once
+on eight cores, so these are loaded wall times of single-thread runs) gave:
+
+| run | analysis time | accepted points a cycle | rejected | ended |
+|---|---|---|---|---|
+| rectifier, tt, 50 ohm | 48.9 min | 478 | 15.0 % | 136 cycles |
+| rectifier, fast, 50 ohm | 45.2 min | 463 | 12.9 % | 136 cycles |
+| rectifier, tt, 500 ohm | 26.1 min | 385 | 3.3 % | 136 cycles |
+| rectifier, fast, 500 ohm | 23.5 min | 390 | 3.8 % | 'timestep too small' at 17.61 us (cycle 119) |
+| rectifier and testmode, slow | about 1.5 min | | | the operating point and its transient fallback fail |
+
+signoff starts the runs in the order of the specification's rows, so testmode waits until the
+offset row's 60 mismatch samples have been dispatched (about 16 minutes into the run). Its
+runs are bounded at 60 minutes so that CI ends inside its 120 minutes, and the 500 ohm runs were
+cut back from 200 to 136 cycles for the same reason, which leaves them without a measuring window
+(light_load_runs in signoff/pending).
+
+## Drawn half side
+
+layout/halfside.py draws the half side as one cell from the kit's PCells, and `make layout`
+writes build/layout/halfside.gds in about 6 s. Devices sit in hand-ordered rows in two columns,
+each sub-block with its capacitors and resistors beside its rows, and a routing channel under
+every row. Source and drain strips drop on Metal2 into the channel below, gates rise on Metal4,
+each net runs along a Metal3 track, and a net in several channels is joined by a Metal4 trunk in
+the free column nearest its pins. The track of each net is chosen by the script, which shares a
+track between nets whose spans do not overlap.
+
+| group | arrangement |
+|---|---|
+| hold capacitors (four of 11.5 um) | 2 x 2 common-centroid square, each sampler's pair on one diagonal |
+| error amplifier input pairs | halves of 8 um, ABBA between two shorted dummies |
+| comparator pairs | halves of 2 um in one array, ABBA ABBA with three shorted dummies |
+| follower pairs | halves, ABBA between shorted dummies |
+| level shifters | side by side device by device, the follower sinks in halves, A V V A |
+
+`signoff run signoff/halfside.toml --only lock,drc,lvs,pex,faults -j 1` on the layout of the
+committed half side gave zero DRC errors, an LVS match, 115708 um2 (332 x 352 um) and 2695 fF of
+wiring, about half of it on VSS (mostly the MIM bottom plates). The planted LVS fault
+(comparator_mirror_gate) was caught.
+
+The extracted half side misses the offset row even without mismatch. One nominal run a corner
+(`signoff sim signoff/halfside.toml halfside_dc --corner C --samples 0`) gave +21.1 and -16.8 mV at
+tt, +20.2 and -16.7 mV at slow and +21.6 and -17.4 mV at fast, against +2.1 and -2.4 mV on the
+schematic. With every wiring capacitor removed the extracted netlist gives the schematic's
+offsets, so the devices are right and the wire loads cause the shift. At each window edge the
+error amplifier hands its output current between a gated cascode and its dump copy, and the
+load on the switched nodes leaves charge on C_C, 10 to 15 mV of droop a cycle at zero input
+against 1 to 3 mV on the schematic. The largest single load is about 40 fF on WINB, the output of
+the minimum window inverter, which drives six switch gates. Keeping the four cascode gate nodes
+short brought an earlier netlist from +15 and +21 mV to about 7.5 mV at tt, but the smaller
+cascodes of the final amplifier are far more sensitive. The fix belongs in the circuit: simulate
+the schematic with wire loads of the extracted size on the amplifier's internal nodes (7 to 10 fF
+on each gate node, 40 fF on WINB, 15 to 30 fF on the folding, top, mirror and tail nodes) and size
+the window inverter for its load. Until then the models configuration keeps the half side's
+schematic, and the whole-circuit benches have not been run with the extracted half side.
+
+DRC failures met while drawing, each with its fix: NW.e1 and NBL.a at n taps (every well now
+encloses its tap by 1.3 um), TM1.a on a small MIM (a TopMetal1 strap wider than the plate), the
+LVS length of bent rppd (stripes shortened by 2 w + ps a bend), M4.c1 at trunk ends, TM1.b between
+a strap and the capacitor row above (2.6 um kept above the last track), M3.d on one-pin tracks
+(at least 0.6 um long), and LU.a and LU.b (taps on both sides of every run).
