@@ -187,8 +187,8 @@ revised plan.
      - KLU in every transient whole-circuit deck, milliohm wiring folded into the on-resistances
        until the stage is drawn, a maximum step set apart from the print step, and no more runs
        at once than cores.
-     - CPU-minutes, points a cycle and rejected share per corner in doc/design_notes.md; CI wall
-       time printed by .ci/run
+     - run times, points a cycle and rejected share per corner in doc/design_notes.md; still
+       2.5 to 3.6 times over budget (whole_circuit_runtime in signoff/pending)
    * - D2
      - The error amplifier's cascode-gate window switches were NMOS and could not pass the 1.2 V
        cascode bias, so the output cascode stayed in triode through the window, VC_ON stuck near
@@ -212,7 +212,7 @@ revised plan.
      - high
      - The comparators, VO-side shifters and error amplifiers idle through 0X and wake before the
        burst, and a 1X burst lasts at least three carrier cycles, with whole periods skipped.
-     - pce_500 at every corner; window_openings at 500 ohm
+     - pce_500 at every corner; windows_open row at 500 ohm; benches/halfside_wake.sp
    * - D5
      - Offset. Each shifter's own small bias diode and the half side's small current split set
        about 45 mV of offset per unit of current mismatch, so the paths spread from -22.5 to
@@ -227,13 +227,14 @@ revised plan.
      - high
      - The circuit's own reset holds every latch, nodesets sit on the bistable nodes, and the
        transient decks use KLU.
-     - signoff's report of every bench, which notes a transient fallback
+     - signoff's report of every bench; tt and fast now converge by gmin stepping, slow does
+       not start (whole_circuit_op in signoff/pending)
    * - M1
      - The whole-circuit decks started the type-II network from values read off earlier runs for
        each corner and load.
      - high
      - One start formula by load, written once in benches/start.inc and the same at every corner.
-     - vo and function rows; vo_drift_mv
+     - vo and function rows; vo_settled row
    * - M2
      - Delays were taken from GP edges only, so a side whose gate stuck high dropped out and the
        figure passed on the other side's edges.
@@ -247,7 +248,7 @@ revised plan.
      - high
      - halfside_dc instantiates the halfside cell and biases it through its own mirrors from one
        source.
-     - offset row, schematic and extracted
+     - offset row in signoff/tiarect.toml (schematic) and signoff/halfside.toml (extracted)
    * - M4
      - The measurement tests had no current into AC2 and equal last periods, so a PCE without the
        AC2 term or over the wrong two periods passed.
@@ -265,7 +266,7 @@ revised plan.
        1.3 V.
      - high
      - A level-preserving follower that passes 0.1 to 1.0 V at slow, 0 C and 1.746 V.
-     - benches/follower_dc.sp at every corner; delay rows
+     - follower_range rows (benches/follower_dc.sp) at every corner; delay rows
    * - P2
      - Skipping hung on the PWM comparator's offset, because the ramp reset to about 2 mV and V_EA
        was clamped at the ramp floor. With the wrong sign every period started a burst of three
@@ -273,20 +274,21 @@ revised plan.
      - high
      - The ramp starts from a stiff pedestal of about 80 mV, V_EA's floor clamp lies at least
        40 mV below it, and a period is skipped when P stays high through its RAMP_RST cycle.
-     - vo row at 500 ohm; benches/ramp.sp
+     - vo row and gs_chatter row at 500 ohm; benches/ramp.sp
    * - P3
      - With skipping, two whole PWM periods hold zero, one or two bursts, so PCE over them reads
        anywhere from 39 % to 1000 %.
      - high
      - PCE and mean V_O are taken from one burst start to the second after it where periods are
        skipped.
-     - pce_500; tests/test_measure.py (skipping waveform)
+     - pce_500; tests/test_measure.py (skipping waveform). The 500 ohm runs need about 250
+       cycles for two burst intervals (light_load_runs in signoff/pending)
    * - P4
      - One start value for every corner and load with the zero at a fifth of crossover leaves the
        slowest closed-loop root at about 96 carrier cycles, and V_O 43 mV off at cycle 104.
      - medium
      - The per-load start formula of M1, which leaves 16 mV or less.
-     - vo and function rows; vo_drift_mv
+     - vo and function rows; vo_settled row
    * - P5
      - At the first landing's slow-corner cost, twelve whole-circuit runs need at least 210
        CPU-minutes, which a 2-core machine cannot fit in 120 minutes.
