@@ -40,7 +40,9 @@ The figures below come from `.ci/run` on a clean clone of commit ac453a6
 its schematic with the kit's junction areas and estimated wire loads, unless a row says
 extracted. Whole-circuit figures come from the rectifier bench (136 carrier cycles) and the
 testmode bench (170 cycles) on the bench link described in doc/datasheet.md. That run ended
-SIGNOFF OPEN: everything that failed stands in signoff/pending with its reason.
+SIGNOFF FAIL for both configurations, because signoff/pending still held the earlier list. The list
+was then rewritten from the run's report, row by row, so that every failed row stands in it with
+its reason, which should turn the verdict into SIGNOFF OPEN; no run was made after that change.
 
 No whole-circuit run starts at the slow corner yet, because its operating point fails, and the
 136-cycle runs at 500 ohm hold too few 1X bursts for a measuring window, so those cells are
@@ -57,13 +59,13 @@ the whole-circuit benches still simulate its schematic.
 | residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.62 to +1.15 ns | not measured | +0.66 to +1.41 ns | met at tt and fast |
 | sampler and amplifier offset, 20 samples | within 8 mV | -13.1 to +11.1 mV | -12.0 to +10.5 mV | -14.1 to +11.9 mV | missed |
 | the same, extracted, nominal | within 8 mV | +21.1, -16.8 mV | +20.2, -16.7 mV | +21.6, -17.4 mV | missed |
-| readout error after each step | within 5 mV | READOUT_TT | not measured | READOUT_FAST | open |
+| readout error after each step | within 5 mV | -5.85 mV (VC_ON1), others within 2.6 mV | not measured | -104 and -234 mV (VC_ON1, VC_ON2), others within 1.2 mV | missed |
 | pwm_ea phase margin in its network | at least 60 deg | 95.5 deg | 96.7 deg | 94.0 deg | met |
 | readout buffer phase margin | at least 60 deg | 70.5 deg | 73.2 deg | 67.4 deg | met |
 | control current, 50 ohm | at most 500 uA | 215 uA | | | met at 50 ohm |
 | bias start-up | at most 15 us | 6.5 us | 7.1 us | 5.9 us | met |
 | start-up threshold | 1.0 to 1.4 V | 1.208 V | 1.285 V | 1.136 V | met |
-| control-voltage follower range within 20 mV | 0.1 to 1.0 V | 0.075 to 1.6 V | 0.045 to 1.6 V | 0.10 to 1.6 V | FOLLOWER_STATUS |
+| control-voltage follower range within 20 mV (project's row) | 0.1 to 1.0 V | 0.075 to 1.6 V | 0.045 to 1.6 V | 0.10 to 1.6 V | met |
 | PWM loop phase margin, model PCE | | | | | model not built yet |
 | logic bench, reset test, flow | | | | | not built yet |
 
@@ -71,7 +73,8 @@ The extracted offsets are single nominal runs (`signoff sim signoff/halfside.tom
 --corner C --samples 0`); the 20-sample run of signoff/halfside.toml misses the row as well. The
 drawn half side gives zero DRC errors and an LVS match in signoff/halfside.toml, and both planted
 faults (a follower mirror gate on the wrong node, a comparator mirror gate drawn on the wrong net)
-are caught.
+are caught. At fast, VC_ON settles near 1.57 V, above the readout buffer's input range, which is
+why its readout misses by a large margin there.
 
 ## Set-up and commands
 

@@ -437,3 +437,24 @@ encloses its tap by 1.3 um), TM1.a on a small MIM (a TopMetal1 strap wider than 
 LVS length of bent rppd (stripes shortened by 2 w + ps a bend), M4.c1 at trunk ends, TM1.b between
 a strap and the capacitor row above (2.6 um kept above the last track), M3.d on one-pin tracks
 (at least 0.6 um long), and LU.a and LU.b (taps on both sides of every run).
+
+## Crossings
+
+`make crossings` ran every block bench once at four crossings of the specification's ranges
+(benches/crossings.toml): slow MOS, 0 C, 1.854 V and 4.4 V; fast MOS, 70 C, 1.746 V and 3.6 V;
+slow MOS against fast passives; fast MOS against slow passives. All on the schematic of the
+committed blocks, one run each. Nothing stopped working. What moved outside a budget or close to
+a limit:
+
+| block, figure | worst crossing | value | budget or limit |
+|---|---|---|---|
+| startup, vo_low_off_v | slow MOS, fast passives | 1.736 V | under 1.746 V, the bottom of the V_O window, by 10 mV |
+| startup, istartup_ua | slow MOS, fast passives | 5.6 uA | 3 uA |
+| startup, vstu_on_v | slow MOS, fast passives / fast MOS, slow passives | 1.347 / 1.068 V | 1.0 to 1.4 V (met) |
+| ramp, ramp_linearity_pct | slow MOS, fast passives | 14.3 % | the ramp bends in the last cycles of a period |
+| tracking, shifted level | slow MOS, fast passives / fast MOS, slow passives | 0.32 / 0.74 V | 0.5 to 0.7 V |
+| buffer_dc, buffer_on_ua | fast and hot at low supply | 45.8 uA | 40 uA |
+| halfside_dc, nominal offset | fast and hot at low supply | -3.1 and +2.4 mV | 8 mV (met) |
+
+The first two are new and are listed in signoff/pending (crossing_vo_low, startup_current); the
+others were already listed.
