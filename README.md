@@ -39,7 +39,8 @@ The figures below come from `.ci/run` on a clean clone of commit ac453a6
 (`signoff run` on signoff/tiarect.toml and signoff/halfside.toml), with every block simulated from
 its schematic with the kit's junction areas and estimated wire loads, unless a row says
 extracted. Whole-circuit figures come from the rectifier bench (136 carrier cycles) and the
-testmode bench (170 cycles) on the bench link described in doc/datasheet.md. That run ended
+testmode bench (170 cycles) on the bench link described in doc/datasheet.md. The run took 85
+minutes on eight cores. It ended
 SIGNOFF FAIL for both configurations, because signoff/pending still held the earlier list. The list
 was then rewritten from the run's report, row by row, so that every failed row stands in it with
 its reason, which should turn the verdict into SIGNOFF OPEN; no run was made after that change.
@@ -70,7 +71,7 @@ the whole-circuit benches still simulate its schematic.
 | logic bench, reset test, flow | | | | | not built yet |
 
 The extracted offsets are single nominal runs (`signoff sim signoff/halfside.toml halfside_dc
---corner C --samples 0`); the 20-sample run of signoff/halfside.toml misses the row as well. The
+--corner C --samples 0`); the 20-sample run of signoff/halfside.toml gave -30.2 to +32.9 mV. The
 drawn half side gives zero DRC errors and an LVS match in signoff/halfside.toml, and both planted
 faults (a follower mirror gate on the wrong node, a comparator mirror gate drawn on the wrong net)
 are caught. At fast, VC_ON settles near 1.57 V, above the readout buffer's input range, which is

@@ -391,7 +391,7 @@ signoff starts the runs in the order of the specification's rows, so testmode wa
 offset row's 60 mismatch samples have been dispatched (about 16 minutes into the run). Its
 runs are bounded at 60 minutes so that CI ends inside its 120 minutes, and the 500 ohm runs were
 cut back from 200 to 136 cycles for the same reason, which leaves them without a measuring window
-(light_load_runs in signoff/pending).
+(light_load_runs in signoff/pending). The whole CI run took 5116 s on eight cores.
 
 ## Drawn half side
 
@@ -416,7 +416,8 @@ committed half side gave zero DRC errors, an LVS match, 115708 um2 (332 x 352 um
 wiring, about half of it on VSS (mostly the MIM bottom plates). The planted LVS fault
 (comparator_mirror_gate) was caught.
 
-The extracted half side misses the offset row even without mismatch. One nominal run a corner
+The extracted half side misses the offset row even without mismatch, and the 20-sample run of
+signoff/halfside.toml in the clean-clone CI run of commit ac453a6 gave -30.2 to +32.9 mV. One nominal run a corner
 (`signoff sim signoff/halfside.toml halfside_dc --corner C --samples 0`) gave +21.1 and -16.8 mV at
 tt, +20.2 and -16.7 mV at slow and +21.6 and -17.4 mV at fast, against +2.1 and -2.4 mV on the
 schematic. With every wiring capacitor removed the extracted netlist gives the schematic's
