@@ -20,6 +20,11 @@ def logic_high(wave, name):
     return wave[name] > 0.5 * wave["vo"]
 
 
+def logic_edges(wave, name, direction):
+    """Times at which a VO_CTL-level signal crosses half of V_O, rising (+1) or falling (-1)."""
+    return crossings_of(wave["time"], wave[name], 0.5 * wave["vo"], direction)
+
+
 def closing_window(wave):
     """The last 32 carrier cycles of a run of at least 136, where ripple is read."""
     time = wave["time"]
@@ -42,7 +47,7 @@ def skipped(wave, start, stop):
 
 def burst_starts(wave, edges):
     """The first fall of GS (0X to 1X) in each PWM period that has one."""
-    falls = crossings_of(wave["time"], wave["gs"], 0.5 * wave["vo"], -1)
+    falls = logic_edges(wave, "gs", -1)
     found = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = falls[(falls >= start) & (falls < stop)]
@@ -120,7 +125,7 @@ def edge_delays(wave, side, turn_on):
     start, stop = (cycle * CYCLE_S for cycle in DELAY_CYCLES)
     direction = +1 if turn_on else -1
     node = node_crossings(time, wave[f"ac{side}"] - vo, direction)
-    gate = crossings_of(time, wave[f"gp{side}"], 0.5 * vo, -direction)
+    gate = logic_edges(wave, f"gp{side}", -direction)
     measured = node[(node >= start) & (node < stop)]
     measured = measured[np.interp(measured, time, wave["gs"]) < 0.5 * np.interp(measured, time, vo)]
     found = [nearest_gap(gate, when) for when in measured]
@@ -146,7 +151,7 @@ def delays(wave):
 
 def gs_sets(wave, bounds):
     """The most GS rising edges in any interval of the window: one means no chatter."""
-    sets = crossings_of(wave["time"], wave["gs"], 0.5 * wave["vo"], +1)
+    sets = logic_edges(wave, "gs", +1)
     counts = [int(np.sum((sets >= a) & (sets < b))) for a, b in zip(bounds[:-1], bounds[1:])]
     return max(counts)
 
@@ -155,7 +160,7 @@ def window_openings(wave, start, stop):
     """Openings of each error-amplifier window in the measuring window: on1, off1, on2, off2."""
     found = []
     for name in ("win_on1", "win_off1", "win_on2", "win_off2"):
-        rises = crossings_of(wave["time"], wave[name], 0.5 * wave["vo"], +1)
+        rises = logic_edges(wave, name, +1)
         found.append(int(np.sum((rises >= start) & (rises < stop))))
     return found
 
