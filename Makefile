@@ -5,9 +5,9 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 COSIM := build/cosim/mode_controller.vvp
 RTL := rtl/mode_controller.sv rtl/mode_controller_cosim.sv
-SIM_RUNS := build/signoff/tiarect.sim.rectifier/spec/rectifier
+RUNS := build/signoff/tiarect/spec
 
-.PHONY: all cosim layout test pytest signoff sim plots crossings clean
+.PHONY: all cosim layout test pytest signoff sim plots crossings startup-zero clean
 
 all: cosim
 
@@ -42,9 +42,15 @@ crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
 		--out build/crossings/signoff | tee build/crossings/figures.txt
 
-# datasheet curves from the runs of make sim
+# recorded start-up from V_O = 0 at 50 ohm and the slow corner, outside CI (about an hour)
+startup-zero: cosim
+	signoff sim benches/startup_zero.toml startup_zero --corner slow --at rload=50 -j 1 \
+		--out build/startup_zero | tee build/startup_zero.txt
+
+# datasheet curves from the typical-corner runs of `make test` and `make startup-zero`
 plots:
-	$(PYTHON) -m measure.plots $(SIM_RUNS)/tt_rload_50 $(SIM_RUNS)/tt_rload_500 doc/img
+	$(PYTHON) -m measure.plots doc/img --label "signoff run, tt, schematic" \
+		--rectifier $(RUNS)/rectifier/tt_rload_50 $(RUNS)/rectifier/tt_rload_500 --testmode $(RUNS)/testmode/tt
 
 clean:
 	rm -rf build

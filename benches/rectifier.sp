@@ -1,6 +1,7 @@
 rectifier: whole tiarect circuit on the bench link, 136 carrier cycles
 .include cells.inc
 .include link.inc
+.include host.inc
 .param rload=50 test_cycle=1000
 .param cycles=136 tmax=0.4n
 

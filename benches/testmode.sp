@@ -1,6 +1,7 @@
 testmode: whole tiarect circuit reading out its delay-compensation state, 170 carrier cycles
 .include cells.inc
 .include link.inc
+.include host.inc
 .param cycles=170 tmax=0.4n
 .param rload=50 test_cycle=4
 

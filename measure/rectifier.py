@@ -114,15 +114,15 @@ def node_crossings(time, difference, direction):
     return np.array(found)
 
 
-def edge_delays(wave, side, turn_on):
-    """Residual delays in cycles 100 to 116 for one side and one edge, in ns, positive late.
+def edge_delays(wave, side, turn_on, cycles=DELAY_CYCLES):
+    """Residual delays in cycles 100 to 116 (or those given) for one side and one edge, in ns, positive late.
 
     A delay is t(GP crosses V_O/2) less t(AC crosses V_O in the same sense: rising for a turn-on, falling
     for a turn-off). Every AC crossing with GS low needs its GP edge within MATCH_S, and every GP edge
     needs its AC crossing; either one alone gives nan, so a stuck gate or a runt fails the figure.
     """
     time, vo = wave["time"], wave["vo"]
-    start, stop = (cycle * CYCLE_S for cycle in DELAY_CYCLES)
+    start, stop = (cycle * CYCLE_S for cycle in cycles)
     direction = +1 if turn_on else -1
     node = node_crossings(time, wave[f"ac{side}"] - vo, direction)
     gate = logic_edges(wave, f"gp{side}", -direction)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import rectifier, testmode
+from measure import rectifier, startup, testmode
 from measure.waveforms import CYCLE_S, MeasurementError, crossings, integral, read_table
 
 STEP = 0.05e-9
@@ -273,3 +273,37 @@ def test_rectifier_reads_a_written_table(tmp_path, capsys):
     columns = {"time": wave["time"], **{name: wave[name] for name in rectifier.COLUMNS}}
     assert rectifier.main([str(write_table(tmp_path / "rectifier.txt", columns))]) == 0
     assert "pce_pct = 90" in capsys.readouterr().out
+
+
+def startup_wave(stu_at=20e-6, gate_at=(21e-6, 21.5e-6)):
+    """V_O ramps from 0 to 1.8 V over 40 us; STU follows V_O from stu_at; each PMOS gate pulses low every cycle from its start."""
+    time = np.arange(0.0, 60e-6, 2e-9)
+    vo = np.minimum(1.8, time * 1.8 / 40e-6)
+    wave = {"time": time, "vo": vo, "stu": np.where(time >= stu_at, vo, 0.0),
+            "gs": np.zeros_like(time), "vref": np.minimum(1.2, vo), "rst_n": np.zeros_like(time)}
+    phase = (time / CYCLE_S) % 1.0
+    for name, start in zip(("gp1", "gp2"), gate_at):
+        wave[name] = np.where((time >= start) & (phase > 0.2) & (phase < 0.4), 0.0, vo)
+    return wave
+
+
+def test_startup_figures_known_answer():
+    found = dict(startup.figures(startup_wave()))
+    assert found["stu_us"] == pytest.approx(20.0, abs=0.01)
+    assert found["vo_at_stu_v"] == pytest.approx(0.9, abs=0.01)
+    assert found["first_gp1_us"] == pytest.approx(21.0, abs=CYCLE_S * 1e6)
+    assert found["first_gp2_us"] == pytest.approx(21.5, abs=CYCLE_S * 1e6)
+    assert found["first_gp1_us"] < found["first_gp2_us"]
+    assert found["window_us"] == pytest.approx(38.8, abs=0.01)
+    assert found["vo_end_v"] == pytest.approx(1.8)
+
+
+def test_startup_fails_without_stu_or_switching(tmp_path):
+    with pytest.raises(MeasurementError, match="STU"):
+        startup.figures(startup_wave(stu_at=1.0))
+    with pytest.raises(MeasurementError, match="GP2"):
+        startup.figures(startup_wave(gate_at=(21e-6, 1.0)))
+    garbled = tmp_path / "startup_zero.txt"
+    garbled.write_text("time vo gp1\n0 0 x\n1 1 1\n")
+    with pytest.raises(MeasurementError):
+        read_table(garbled, startup.COLUMNS)

@@ -1,0 +1,58 @@
+"""Figures of the start-up from V_O = 0: STU, the first active PMOS edges and the end state."""
+
+import sys
+
+import numpy as np
+
+from measure.waveforms import CYCLE_S, MeasurementError, crossings, read_table, value_at
+
+COLUMNS = ("vo", "gp1", "gp2", "gs", "stu", "vref", "rst_n")
+WINDOW_V = (1.746, 1.854)
+
+
+def gate_on_edges(wave, name):
+    """Falls of a PMOS gate below half of V_O, each one an active turn-on."""
+    return crossings(wave["time"], wave[name] - 0.5 * wave["vo"], 0.0, -1)
+
+
+def figures(wave):
+    time = wave["time"]
+    stu_rises = crossings(time, wave["stu"] - 0.5 * wave["vo"], 0.0, +1)
+    stu_rises = stu_rises[stu_rises > 0]
+    if len(stu_rises) == 0:
+        raise MeasurementError("STU never rises")
+    stu = float(stu_rises[0])
+    found = [("stu_us", 1e6 * stu), ("vo_at_stu_v", value_at(time, wave["vo"], stu))]
+
+    for side in ("gp1", "gp2"):
+        edges = gate_on_edges(wave, side)
+        edges = edges[edges > stu]
+        if len(edges) == 0:
+            raise MeasurementError(f"{side.upper()} never switches after STU")
+        found.append((f"first_{side}_us", 1e6 * float(edges[0])))
+        found.append((f"{side}_edges", float(len(edges))))
+
+    inside = np.nonzero((wave["vo"] >= WINDOW_V[0]) & (wave["vo"] <= WINDOW_V[1]))[0]
+    if len(inside):
+        found.append(("window_us", 1e6 * float(time[inside[0]])))
+    found.append(("vo_end_v", float(wave["vo"][-1])))
+    found.append(("cycles", float(time[-1] / CYCLE_S)))
+    return found
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python3 -m measure.startup WAVEFORM_FILE", file=sys.stderr)
+        return 2
+    try:
+        found = figures(read_table(arguments[0], COLUMNS))
+    except MeasurementError as error:
+        print(f"startup measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
