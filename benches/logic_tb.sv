@@ -66,8 +66,8 @@ module logic_tb;
         if (failures <= MAX_MESSAGES) $display("FAIL cycle %0d, %s: %s", cycle, step, message);
     endtask
 
-    // What the bench has done to the inputs, in cycles. The scenario changes inputs only at a
-    // falling edge, so the next rising edge is the first to see a change.
+    // When the testbench changed the inputs, in cycles. Inputs change only between a falling
+    // and a rising edge, so the next rising edge is the first to see a change.
     int active_cycle = NEVER;
     int test_rise_cycle = NEVER;
     int test_fall_cycle = NEVER;

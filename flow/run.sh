@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Mode controller through the stock OpenROAD flow; prints route_violations and slack_ns.
+# Mode controller through the stock OpenROAD flow, with its route violations and slack
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=build/flow
