@@ -28,7 +28,7 @@ python3 - "$logs/5_2_route.json" <<'PY'
 import json, sys
 metrics = json.load(open(sys.argv[1]))
 drc = metrics["detailedroute__route__drc_errors"]
-antenna = metrics.get("detailedroute__antenna__violating__nets", 0)
+antenna = metrics["detailedroute__antenna__violating__nets"]
 print(f"flow: {drc} routing DRC errors, {antenna} antenna nets")
 print(f"route_violations = {drc + antenna}")
 PY
