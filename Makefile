@@ -42,7 +42,7 @@ crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
 		--out build/crossings/signoff | tee build/crossings/figures.txt
 
-# recorded start-up from V_O = 0 at 50 ohm and the slow corner, outside CI (about an hour)
+# recorded start-up from V_O = 0 at 50 ohm and the slow corner, outside CI (about two hours)
 startup-zero: cosim
 	signoff sim benches/startup_zero.toml startup_zero --corner slow --at rload=50 -j 1 \
 		--out build/startup_zero | tee build/startup_zero.txt

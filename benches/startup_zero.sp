@@ -1,7 +1,7 @@
 startup_zero: whole tiarect circuit from V_O = 0 into active switching
 .include cells.inc
 .include link.inc
-.param rload=50 cycles=300 tmax=0.4n
+.param rload=50 cycles=700 tmax=0.4n
 
 xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 

@@ -459,3 +459,28 @@ a limit:
 
 The first two are new and are listed in signoff/pending (crossing_vo_low, startup_current); the
 others were already listed.
+
+## Mode controller bench and flow
+
+benches/logic_tb.sv runs the mode controller around the averaged model and works out every
+expected output from its own record of when it changed RST_N, STU and TEST, counted in carrier
+cycles, so it does not mirror the RTL's counters. benches/logic_reset_tb.sv starts every input,
+the clock included, unknown, resets first from RST_N and then from STU alone, and counts unknown
+output bits at 304 sample points. Neither found a fault in the RTL. Seven slips tried by hand on
+copies were all caught (failures 38 to 989), and the planted one (99 forced cycles) gives 53.
+
+The logic bench has no corner, so the model runs there on nominal block figures typed from the
+circuit files and the block budgets (tests/cases/model_nominal.txt), not on a corner's block runs.
+On those figures the model shows what a lost RAMP_RST does. One lost pulse keeps V_O within
+1.758 to 1.824 V. If every reset is lost, the ramp sits at its clamp and asks for 0X, and V_O
+sags to 1.605 V for about ten periods until EA reaches its top clamp and the loop regulates by
+bang-bang action. When the resets return, EA starts from the top and V_O overshoots to 2.017 V for
+about 30 periods. The bench judges only the settled parts and prints the swings. These figures
+come from the model, not from transistors.
+
+flow/run.sh takes the controller through the stock OpenROAD flow for ihp-sg13g2 (slang front
+end, slow and fast Liberty, two threads) and times CLK1 at 10 MHz with a 5 % derate. A run of
+`signoff sim signoff/tiarect.toml flow --corner tt` gave 0 routing violations, setup slack 78.4
+and 79.1 ns and hold slack 0.99 and 0.11 ns at slow and fast, 101 cells and 123 s of wall time.
+The same testbenches on the routed netlist, run by hand in Icarus without timing, gave 0 failures
+and 0 unknowns.
