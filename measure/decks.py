@@ -62,9 +62,9 @@ def run(deck, workdir, overrides=None):
 
 
 def figures(text):
-    """Every 'name = number' line of a log, the last value of each name."""
+    """Every line of a log that begins 'name = number' (print and meas), the last value of each name."""
     found = {}
-    for name, value in re.findall(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+    for name, value in re.findall(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
         try:
             found[name] = float(value)
         except ValueError:

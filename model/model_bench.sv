@@ -60,11 +60,13 @@ module model_bench;
         end
     end
 
-    // sine on the sensed V_O, and one table row a half cycle
+    // sine on the sensed V_O, and one table row a half cycle after the start
     always @(clk1) begin
-        injection = inject_v * $sin(2.0 * 3.14159265358979 * inject_hz * $realtime * 1.0e-9);
-        $fwrite(file, "%.9e %.9e %.9e %.9e %0d %0d %.9e %.9e %.9e\n", $realtime * 1.0e-9, vo, load_current,
-                input_power, gs, ramp_rst, ea, ramp, injection);
+        if ($realtime > 0) begin
+            injection = inject_v * $sin(2.0 * 3.14159265358979 * inject_hz * $realtime * 1.0e-9);
+            $fwrite(file, "%.9e %.9e %.9e %.9e %0d %0d %.9e %.9e %.9e\n", $realtime * 1.0e-9, vo, load_current,
+                    input_power, gs, ramp_rst, ea, ramp, injection);
+        end
     end
 
 endmodule

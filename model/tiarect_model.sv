@@ -148,7 +148,7 @@ module tiarect_model #(
             charge = 0.5 * (cycle_charge(vo, coupling) - drive_charge_c);
             energy = 0.5 * cycle_energy(vo, coupling);
         end
-        load_current = vo / rload;
+        load_current = charge / HALF_S - control;
         vo = vo + (charge - output_current * HALF_S) / LOAD_F;
         input_power = energy / HALF_S;
 
