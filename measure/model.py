@@ -12,7 +12,6 @@ from measure.waveforms import CYCLE_S, MeasurementError, read_table
 
 MODEL_SOURCES = ("rtl/mode_controller.sv", "model/tiarect_model.sv", "model/model_bench.sv")
 MODEL_COLUMNS = ("vo", "iload", "pin", "gs", "ramp_rst", "ea", "injection")
-PERIOD_CYCLES = 16
 CHARGE_CYCLES = 4
 CHARGE_GRID = (("low", 0.1), ("high", 0.2))
 FIT_BAND_HZ = (1e3, 2e5)
