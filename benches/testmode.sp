@@ -17,7 +17,12 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 
 * Off transistors leave stack nodes with no DC path, and the operating point failed on them. A
 * 1 Tohm shunt on every node lets gmin stepping converge and loads nothing.
-.option klu rshunt=1e12
+.option rshunt=1e12
+
+* The default sparse solver is used, not KLU. With KLU, dynamic gmin stepping stalled near
+* 2.4 uS at the slow corner, and the transient fallback stopped with 'timestep too small'.
+* The sparse solver reaches the same operating point, and it costs about a fifth of the
+* transient time now that the circuit has little fill-in.
 
 .control
 set xtrtol=7
