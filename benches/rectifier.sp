@@ -21,10 +21,9 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 * 1 Tohm shunt on every node lets gmin stepping converge and loads nothing.
 .option rshunt=1e12
 
-* The default sparse solver is used, not KLU. With KLU, dynamic gmin stepping stalled near
-* 2.4 uS at the slow corner, and the transient fallback stopped with 'timestep too small'.
-* The sparse solver reaches the same operating point, and it costs about a fifth of the
-* transient time now that the circuit has little fill-in.
+* KLU is not used. At the slow corner it reported a singular matrix on refactoring during gmin
+* stepping, even with 10 mS on every node, and the operating point failed. The default sparse
+* solver converges at every corner, for about a quarter more run time.
 
 .control
 set xtrtol=7
