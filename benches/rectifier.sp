@@ -20,7 +20,11 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 
 * Off transistors leave stack nodes with no DC path, and the operating point failed on them. A
 * 1 Tohm shunt on every node lets gmin stepping converge and loads nothing.
-.option klu rshunt=1e12
+.option rshunt=1e12
+
+* KLU is not used. At the slow corner it reported a singular matrix on refactoring during gmin
+* stepping, even with 10 mS on every node, and the operating point failed. The default sparse
+* solver converges at every corner, for about a quarter more run time.
 
 .control
 set xtrtol=7
