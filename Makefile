@@ -47,10 +47,11 @@ startup-zero: cosim
 	signoff sim benches/startup_zero.toml startup_zero --corner slow --at rload=50 -j 1 \
 		--out build/startup_zero | tee build/startup_zero.txt
 
-# datasheet curves from the typical-corner runs of `make test` and `make startup-zero`
+# datasheet curves from the typical-corner runs of `make test`
 plots:
 	$(PYTHON) -m measure.plots doc/img --label "signoff run, tt, schematic" \
-		--rectifier $(RUNS)/rectifier/tt_rload_50 $(RUNS)/rectifier/tt_rload_500 --testmode $(RUNS)/testmode/tt
+		--rectifier $(RUNS)/rectifier/tt_rload_50 $(RUNS)/rectifier/tt_rload_500 --testmode $(RUNS)/testmode/tt \
+		--model $(RUNS)/model/tt --model-check $(RUNS)/model_check/tt
 
 clean:
 	rm -rf build

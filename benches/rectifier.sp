@@ -16,7 +16,7 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 + v(xdut.xside1.win_on) v(xdut.xside1.win_off) v(xdut.xside2.win_on) v(xdut.xside2.win_off)
 
 * Whole-circuit runs use a looser relative tolerance than the block benches, for run time.
-.option reltol=2e-3
+.option reltol=5e-3
 
 * Off transistors leave stack nodes with no DC path, and the operating point failed on them. A
 * 1 Tohm shunt on every node lets gmin stepping converge and loads nothing.

@@ -21,8 +21,8 @@ vtest test 0 0
 .save v(vo) v(ac1) v(ac2) v(xdut.gp1) v(xdut.gp2) v(xdut.gs) v(xdut.stu) v(xdut.ea) v(vref) v(rst_n)
 + v(xdut.vc_on1) v(xdut.vc_off1) v(xdut.vc_on2) v(xdut.vc_off2)
 
-.option reltol=2e-3
-.option klu rshunt=1e12
+.option reltol=5e-3
+.option rshunt=1e12
 
 .control
 set xtrtol=7

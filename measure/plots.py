@@ -10,11 +10,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from measure import rectifier, startup, testmode  # noqa: E402
+from measure import model, model_check, rectifier, startup, testmode  # noqa: E402
 from measure.waveforms import CYCLE_S, crossings, read_table  # noqa: E402
 
 COLUMNS = rectifier.COLUMNS + ("vc_on1", "vc_off1", "vc_on2", "vc_off2", "ea", "ramp")
 WINDOW_V = (1.746, 1.854)
+SWEEP_OHM = (50, 75, 100, 150, 200, 300, 400, 500)
 
 
 def finish(figure, axis, xlabel, ylabel, path, title):
@@ -101,6 +102,51 @@ def start_up(wave, path, title):
     finish(figure, axis, "time (us)", "V", path, title)
 
 
+def model_steps(folder, path, title):
+    """V_O of the model through the load step and the link drop, from the model bench's own runs."""
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    for name, label in (("load_step", "500 to 50 ohm"), ("link_drop", "k 0.2 to 0.1 at 100 ohm")):
+        wave = read_table(folder / f"{name}.txt", model.MODEL_COLUMNS)
+        time = (wave["time"] - model.SETTLE_CYCLES * CYCLE_S) * 1e6
+        shown = time >= -20
+        axis.plot(time[shown], wave["vo"][shown], label=label)
+    axis.axhspan(*WINDOW_V, color="0.9")
+    finish(figure, axis, "time from the change (us)", "V_O (V)", path, title)
+
+
+def transistor_point(folder, name):
+    """Mean V_O and PCE over the measuring window of a whole-circuit run, or None where it has none."""
+    try:
+        wave = read_table(folder / name, rectifier.COLUMNS)
+        start, stop, _ = rectifier.pwm_window(wave)
+    except rectifier.MeasurementError:
+        return None
+    return rectifier.mean(wave, "vo", start, stop), rectifier.efficiency(wave, start, stop)
+
+
+def load_sweep(folder, points, path, title):
+    """V_O and PCE of the model against R_L, with the whole-circuit runs as points."""
+    image, parameters = folder / "model.vvp", folder / "model_params.txt"
+    swept = []
+    for rload in SWEEP_OHM:
+        table = model.run_model(image, parameters, folder / f"sweep_{rload}.txt", rload=rload,
+                                cycles=model_check.MODEL_CYCLES)
+        wave = model_check.model_wave(table)
+        pce, start, stop = model_check.window_efficiency(wave)
+        swept.append((rload, rectifier.mean(wave, "vo", start, stop), pce))
+    rload, vo, pce = zip(*swept)
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
+    axes[0].plot(rload, vo, label="model")
+    axes[1].plot(rload, pce, label="model")
+    for load, (mean_vo, efficiency) in points.items():
+        axes[0].plot(load, mean_vo, "o", color="k")
+        axes[1].plot(load, efficiency, "o", color="k", label="transistors" if load == min(points) else None)
+    axes[0].axhspan(*WINDOW_V, color="0.9")
+    axes[0].set_ylabel("mean V_O (V)")
+    axes[0].set_title(title, fontsize=8)
+    finish(figure, axes[1], "R_L (ohm)", "PCE (%)", path, "")
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m measure.plots")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
@@ -108,6 +154,8 @@ def main(arguments):
                         help="signoff output folders of the rectifier bench at 50 and 500 ohm")
     parser.add_argument("--testmode", type=Path, metavar="RUN", help="signoff output folder of testmode")
     parser.add_argument("--startup", type=Path, metavar="RUN", help="signoff output folder of startup_zero")
+    parser.add_argument("--model", type=Path, metavar="RUN", help="signoff output folder of the model bench")
+    parser.add_argument("--model-check", type=Path, metavar="RUN", help="signoff output folder of model_check")
     parser.add_argument("--label", default="", help="the run, printed in each title")
     options = parser.parse_args(arguments)
     options.out.mkdir(parents=True, exist_ok=True)
@@ -116,6 +164,16 @@ def main(arguments):
         switching(heavy, options.out / "switching_50ohm.png", f"50 ohm, {options.label}")
         delay_settling(heavy, options.out / "delay_settling_50ohm.png", f"50 ohm, {options.label}")
         regulation([("50 ohm", heavy), ("500 ohm", light)], options.out / "regulation.png", options.label)
+    if options.model:
+        model_steps(options.model, options.out / "model_steps.png", f"model, {options.label}")
+        points = {}
+        for load, folder, name in ((50, (options.rectifier or [None, None])[0], "rectifier.txt"),
+                                   (200, options.model_check, "rectifier.txt"),
+                                   (500, (options.rectifier or [None, None])[1], "rectifier.txt")):
+            found = transistor_point(folder, name) if folder else None
+            if found:
+                points[load] = found
+        load_sweep(options.model, points, options.out / "load_sweep.png", f"model line, transistor points; {options.label}")
     if options.testmode:
         wave = read_table(options.testmode / "testmode.txt", testmode.COLUMNS)
         readout(wave, options.out / "readout.png", options.label)

@@ -31,56 +31,62 @@ that compensation out through a buffer.
 Every analog block is a hand-written SPICE subcircuit under ip/, one block a file. The mode
 controller (rtl/mode_controller.sv) is synthesisable SystemVerilog and runs in ngspice through
 d_cosim with Icarus Verilog. The benches under benches/ are plain ngspice decks, and measure/
-holds the Python that reads the whole-circuit waveforms and prints the figures.
+holds the Python that reads the whole-circuit waveforms and prints the figures. model/ holds the
+averaged real-number model in SystemVerilog, whose parameters come from block runs at each corner,
+and flow/ takes the mode controller through the stock OpenROAD flow for ihp-sg13g2.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit ac453a6
-(`signoff run` on signoff/tiarect.toml and signoff/halfside.toml), with every block simulated from
-its schematic with the kit's junction areas and estimated wire loads, unless a row says
-extracted. Whole-circuit figures come from the rectifier bench (136 carrier cycles) and the
-testmode bench (170 cycles) on the bench link described in doc/datasheet.md. The run took 85
-minutes on eight cores. It ended
-SIGNOFF FAIL for both configurations, because signoff/pending still held the earlier list. The list
-was then rewritten from the run's report, row by row, so that every failed row stands in it with
-its reason, which should turn the verdict into SIGNOFF OPEN; no run was made after that change.
+Figures come from four sets of runs, each named in the table by its letter. Every block is simulated
+from its schematic with the kit's junction areas and estimated wire loads, unless a row says
+extracted.
 
-No whole-circuit run starts at the slow corner yet, because its operating point fails, and the
-136-cycle runs at 500 ohm hold too few 1X bursts for a measuring window, so those cells are
-empty. The half side is drawn, clean in DRC and LVS, but its extracted offset misses the row, so
-the whole-circuit benches still simulate its schematic.
+| run | what was run |
+|---|---|
+| A | `.ci/run` on a clean clone of commit ac453a6 (KLU solver, reltol 2e-3), eight simulations at once |
+| B | `signoff sim signoff/tiarect.toml rectifier --corner slow --at rload=50` at commit f1c9efe (sparse solver, reltol 2e-3) |
+| C | `signoff sim signoff/tiarect.toml model --corner C` and `model_check --corner tt` at commit bc64369 |
+| D | `signoff sim signoff/tiarect.toml logic flow --corner tt` at commit 551c78c |
+
+Whole-circuit figures come from the rectifier bench (136 carrier cycles) and the testmode bench
+(170 cycles) on the bench link described in doc/datasheet.md. The 136-cycle runs at 500 ohm hold
+too few 1X bursts for a measuring window, so those cells are empty. The half side is drawn, clean
+in DRC and LVS, but its extracted offset misses the row, so the whole-circuit benches still
+simulate its schematic.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| V_O with ripple, 50 ohm | 1.746 to 1.854 V | 1.797 to 1.824 V | not measured | 1.766 to 1.800 V | open (slow, 500 ohm) |
-| mean V_O, 50 ohm | 1.746 to 1.854 V | 1.812 V | not measured | 1.782 V | open (slow, 500 ohm) |
+| V_O with ripple, 50 ohm | 1.746 to 1.854 V | 1.797 to 1.824 V (A) | 1.787 to 1.820 V (B) | 1.766 to 1.800 V (A) | met at 50 ohm, open at 500 ohm |
+| mean V_O, 50 ohm | 1.746 to 1.854 V | 1.812 V (A) | 1.810 V (B) | 1.782 V (A) | met at 50 ohm, open at 500 ohm |
 | PCE at 500 ohm | at least 72 % | not measured | not measured | not measured | open |
-| PCE at 50 ohm (stretch) | at least 88 % | 93.9 % | | | met |
-| residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.19 to +0.56 ns | not measured | +0.16 to +0.60 ns | met at tt and fast |
-| residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.62 to +1.15 ns | not measured | +0.66 to +1.41 ns | met at tt and fast |
-| sampler and amplifier offset, 20 samples | within 8 mV | -13.1 to +11.1 mV | -12.0 to +10.5 mV | -14.1 to +11.9 mV | missed |
+| PCE at 50 ohm (stretch) | at least 88 % | 93.9 % (A) | 94.2 % (B) | 92.9 % (A) | met |
+| residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.19 to +0.56 ns (A) | +0.27 to +0.55 ns (B) | +0.16 to +0.60 ns (A) | met |
+| residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.62 to +1.15 ns (A) | -1.88 to +0.94 ns (B) | +0.66 to +1.41 ns (A) | met (the 1 ns stretch row is missed) |
+| sampler and amplifier offset, 20 samples | within 8 mV | -13.1 to +11.1 mV (A) | -12.0 to +10.5 mV (A) | -14.1 to +11.9 mV (A) | missed |
 | the same, extracted, nominal | within 8 mV | +21.1, -16.8 mV | +20.2, -16.7 mV | +21.6, -17.4 mV | missed |
-| readout error after each step | within 5 mV | -5.85 mV (VC_ON1), others within 2.6 mV | not measured | -104 and -234 mV (VC_ON1, VC_ON2), others within 1.2 mV | missed |
-| pwm_ea phase margin in its network | at least 60 deg | 95.5 deg | 96.7 deg | 94.0 deg | met |
-| readout buffer phase margin | at least 60 deg | 70.5 deg | 73.2 deg | 67.4 deg | met |
-| control current, 50 ohm | at most 500 uA | 215 uA | | | met at 50 ohm |
-| bias start-up | at most 15 us | 6.5 us | 7.1 us | 5.9 us | met |
-| start-up threshold | 1.0 to 1.4 V | 1.208 V | 1.285 V | 1.136 V | met |
-| control-voltage follower range within 20 mV (project's row) | 0.1 to 1.0 V | 0.075 to 1.6 V | 0.045 to 1.6 V | 0.10 to 1.6 V | met |
-| PWM loop phase margin, model PCE | | | | | model not built yet |
-| logic bench, reset test, flow | | | | | not built yet |
+| readout error after each step | within 5 mV | -5.85 mV on VC_ON1, others within 2.6 mV (A) | not measured | -104 and -234 mV on VC_ON1 and VC_ON2 (A) | missed |
+| pwm_ea phase margin in its network | at least 60 deg | 95.5 deg (A) | 96.7 deg (A) | 94.0 deg (A) | met |
+| PWM loop phase margin, model | at least 50 deg | 67.1 deg (C) | 47.8 deg (C) | 61.2 deg (C) | missed at slow |
+| model PCE less transistor PCE, 200 ohm | within 3 pp | +2.32 pp (C) | not measured | not measured | met at tt |
+| control current, 50 ohm | at most 500 uA | 215 uA (A) | | | met at 50 ohm |
+| readout buffer phase margin | at least 60 deg | 70.5 deg (A) | 73.2 deg (A) | 67.4 deg (A) | met |
+| bias start-up | at most 15 us | 6.5 us (A) | 7.1 us (A) | 5.9 us (A) | met |
+| start-up threshold | 1.0 to 1.4 V | 1.208 V (A) | 1.285 V (A) | 1.136 V (A) | met |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 (D) | | | met |
+| routed violations, worst slack at slow and fast | 0, at least 0 ns | 0, +0.11 ns (D) | | | met |
 
 The extracted offsets are single nominal runs (`signoff sim signoff/halfside.toml halfside_dc
---corner C --samples 0`); the 20-sample run of signoff/halfside.toml gave -30.2 to +32.9 mV. The
-drawn half side gives zero DRC errors and an LVS match in signoff/halfside.toml, and both planted
-faults (a follower mirror gate on the wrong node, a comparator mirror gate drawn on the wrong net)
-are caught. At fast, VC_ON settles near 1.57 V, above the readout buffer's input range, which is
-why its readout misses by a large margin there.
+--corner C --samples 0`); the 20-sample run of signoff/halfside.toml in run A gave -30.2 to
++32.9 mV. The drawn half side gives zero DRC errors and an LVS match in signoff/halfside.toml.
+At fast, forced 1X lifts V_O to 2.0 V and VC_ON to 1.78 V, and after FREEZE VC_ON follows V_O
+down instead of holding, which is why its readout misses there. The model figures come from the
+averaged model with its parameters from block runs at each corner. The slow corner's whole
+circuit runs since the whole-circuit decks moved from KLU to the sparse solver (doc/design_notes.md).
 
 ## Set-up and commands
 
 The project runs on a machine with ngspice 45 (with d_cosim and Icarus Verilog support), Icarus
-Verilog, KLayout, Magic and Netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the
+Verilog, KLayout, Magic, Netgen, Yosys and OpenROAD with its stock flow under FLOW_HOME, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and `signoff`, the
 sign-off command that the project needs. `.ci/run` installs the packages that registries serve
 and stops with a message when one of the machine's tools is missing.
 
@@ -90,6 +96,8 @@ and stops with a message when one of the machine's tools is missing.
 | `make test` | builds the mode controller and the drawn half side from source, runs the measurement tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the half side into build/layout/halfside.gds |
 | `make crossings` | runs every block bench at the four crossings of the specification's ranges (benches/crossings.toml), outside CI |
+| `make startup-zero` | runs the whole circuit from V_O = 0 at 50 ohm and the slow corner (about two CPU-hours), outside CI |
+| `make plots` | draws the datasheet's curves into doc/img from the typical-corner runs that `make test` leaves in build/ |
 
 `signoff run` judges every row of the specification's limits (signoff/tiarect.limits.toml and
 signoff/halfside.limits.toml, exact copies of the locked files) at the typical, slow and fast

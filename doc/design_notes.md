@@ -484,3 +484,78 @@ end, slow and fast Liberty, two threads) and times CLK1 at 10 MHz with a 5 % der
 and 79.1 ns and hold slack 0.99 and 0.11 ns at slow and fast, 101 cells and 123 s of wall time.
 The same testbenches on the routed netlist, run by hand in Icarus without timing, gave 0 failures
 and 0 unknowns.
+
+## Averaged model
+
+model/tiarect_model.sv steps the rectifier every half carrier cycle, because the shunt latch can
+only set or clear at a zero crossing of the tank. A 1X half cycle delivers half the charge of one
+bridge cycle at the present V_O and k, less the gate-drive charge, and a 0X half cycle delivers
+nothing and costs half the shunt's energy per cycle. Charge and input energy are tabled against
+V_O at k = 0.1 and 0.2 from benches/model_charge.sp and interpolated in both, so the link's law
+is measured, not assumed (at tt and 1.8 V one cycle gives 7.32 nC at k = 0.2 and 5.46 nC at 0.1,
+73 % and not 50 %, because the reflected load changes with k). The ramp, the PWM comparator's
+delay, the type-II amplifier (fitted as gain, zero and pole over 1 to 200 kHz from its AC
+response in its network) and the control current awake and asleep come from the other
+parameter benches at the same corner.
+
+The phase margin is read from a 10 mV sine added to the sensed V_O at eleven frequencies from 5 to
+160 kHz, 32 injection periods each after 3000 settling cycles. At 500 ohm the loop skips periods
+and acts more like a burst controller, and a first reading with an octave grid moved between 41
+and 61 degrees with the injection amplitude. With the half-octave grid and 32 periods it stays
+within 53.6 to 55.6 degrees for 6 to 15 mV at tt, and the amplitude was fixed before any corner
+was run.
+
+| corner | PM 50 ohm (fc) | PM 500 ohm (fc) | load step dip, recovery | k drop dip, recovery |
+|---|---|---|---|---|
+| tt | 67.1 deg (33.2 kHz) | 71.3 deg (59.8 kHz) | 136 mV, 80 us | 33 mV, 54 us |
+| slow | 63.6 deg (38.7 kHz) | 47.8 deg (58.8 kHz) | 129 mV, 99 us | 30 mV, 52 us |
+| fast | 71.3 deg (31.5 kHz) | 61.2 deg (56.9 kHz) | 158 mV, 74 us | 39 mV, 45 us |
+
+These are model figures from `signoff sim signoff/tiarect.toml model --corner C` on schematic
+blocks, about 6 CPU-minutes a corner. The slow ramp rises at 0.174 V/us against 0.240 at tt, so
+the PWM gain there is 38 % higher and the 500 ohm margin misses its row.
+
+model_check runs benches/rectifier.sp at 200 ohm for 72 cycles (window cycles 35 to 68, two
+whole periods without a skip) and the model over its own last two burst intervals of a
+3000-cycle run. At tt the model gives 92.63 % and the transistors 90.31 %, +2.32 pp, with 16.8
+CPU-minutes for the transistor run. The model is high because a transistor burst gives about
+8.0 nC a cycle against the table's 7.32 (the tank current built up in 0X adds to the first 1X
+cycles), the transistors take 1.90 to 1.97 nJ per nC against 1.87 on the bench, and a 0X cycle
+takes 0.13 to 0.15 nJ against 0.089. A burst bench could close part of this. Nothing in the
+model blocks 0X below the VO_LOW threshold, and the tank transient at a burst start is not
+modelled.
+
+The first planted circuit fault tried, one segment of R2 ending on the wrong node (R2 1 Mohm for
+2.5), was seen by the parameter bench (gain 1.05, zero 16.8 kHz) but left the margin at 63 degrees,
+so it was dropped. The fault kept draws C2 at C1's size, which pulls the network pole to 13.6 kHz
+and the margin to 30.7 degrees at tt.
+
+## Operating point at the slow corner
+
+The slow operating point failed because of KLU, not because of the circuit or its start state.
+With `set ngdebug` the slow deck shows dynamic gmin stepping stalling at 2.355 uS, then true gmin
+stepping failing at its first steps near 10 mS with "KLU Matrix is SINGULAR" on refactoring,
+where a matrix with 10 mS on every node cannot be singular. At tt KLU got through with two such
+warnings on the way. Bisection on op-only copies of the deck (42 variants) did not point at one
+block: removing the half-side comparators or the edge logic let the reduced core converge, while
+other cuts through the same paths did not. More logic nodesets, no .ic at all, rshunt 1e10, gmin
+1e-10, itl1, pivrel, gminsteps and a sparse operating point handed to a KLU transient all failed.
+Every deck tried (50 and 500 ohm, and the reduced core) converged by dynamic gmin stepping with
+the default sparse solver in 10 to 20 s, and its operating point matches the KLU fallback's within
+25 mV on every analog node.
+
+The whole-circuit decks therefore use the sparse solver. Its fill-in at slow is no longer six-fold
+(7204 fill-ins on 32321 entries). Against KLU it costs about a quarter more analysis time (12
+cycles at tt and 50 ohm, 361 s against 285 s for 6034 and 6029 accepted points), with cycle means
+of V_O equal within 0.01 mV and the control voltages within 0.01 mV through cycle 8. The latch in
+zvs_driver that holds CLK1 at the fall of P has two DC states while P is low. The sparse solution
+has it low and the KLU fallback high, and neither forced state rescued KLU. It is harmless,
+because the shunt latch starts cleared and the first rise of P makes the latch transparent.
+
+The first full slow run (`signoff sim signoff/tiarect.toml rectifier --corner slow --at rload=50`,
+schematic, 136 cycles) took 58 minutes of analysis on a shared machine for 491 accepted points a
+cycle and 16.1 % rejected. It gave V_O 1.787 to 1.820 V (mean 1.810 V, drift 2.7 mV), PCE 94.2 %,
+on-delay +0.27 to +0.55 ns, off-delay -1.88 to +0.94 ns, 177 uA of control current, one GS set a
+period and 20 to 22 window openings. The off-delay meets its 2 ns row but not the 1 ns stretch row.
+
+KLU is often the faster choice for transient benches, but for this circuit it is not the safe one.
