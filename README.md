@@ -37,7 +37,7 @@ and flow/ takes the mode controller through the stock OpenROAD flow for ihp-sg13
 
 ## Results
 
-Figures come from four sets of runs, each named in the table by its letter. Every block is simulated
+Figures come from five sets of runs, each named in the table by its letter. Every block is simulated
 from its schematic with the kit's junction areas and estimated wire loads, unless a row says
 extracted.
 
@@ -47,10 +47,12 @@ extracted.
 | B | `signoff sim signoff/tiarect.toml rectifier --corner slow --at rload=50` at commit f1c9efe (sparse solver, reltol 2e-3) |
 | C | `signoff sim signoff/tiarect.toml model --corner C` and `model_check --corner tt` at commit bc64369 |
 | D | `signoff sim signoff/tiarect.toml logic flow --corner tt` at commit 551c78c |
+| F | `signoff sim signoff/tiarect.toml rectifier --corner tt --at rload=500 --at cycles=300` at commit b95ba5d (KLU solver, reltol 2e-3), outside CI |
 
 Whole-circuit figures come from the rectifier bench (136 carrier cycles) and the testmode bench
-(170 cycles) on the bench link described in doc/datasheet.md. The 136-cycle runs at 500 ohm hold
-too few 1X bursts for a measuring window, so those cells are empty. The half side is drawn, clean
+(170 cycles) on the bench link described in doc/datasheet.md. At 500 ohm the loop skips five to
+six periods after each burst, so the 136-cycle runs of CI hold too few bursts for a measuring
+window, and the 500 ohm figures come from one 300-cycle run at tt outside CI. The half side is drawn, clean
 in DRC and LVS, but its extracted offset misses the row, so the whole-circuit benches still
 simulate its schematic.
 
@@ -58,7 +60,8 @@ simulate its schematic.
 |---|---|---|---|---|---|
 | V_O with ripple, 50 ohm | 1.746 to 1.854 V | 1.797 to 1.824 V (A) | 1.787 to 1.820 V (B) | 1.766 to 1.800 V (A) | met at 50 ohm, open at 500 ohm |
 | mean V_O, 50 ohm | 1.746 to 1.854 V | 1.812 V (A) | 1.810 V (B) | 1.782 V (A) | met at 50 ohm, open at 500 ohm |
-| PCE at 500 ohm | at least 72 % | not measured | not measured | not measured | open |
+| PCE at 500 ohm | at least 72 % | 81.6 % (F) | not measured | not measured | open (slow, fast, and in CI) |
+| V_O with ripple, 500 ohm | 1.746 to 1.854 V | 1.803 to 1.820 V (F) | not measured | not measured | open (slow, fast, and in CI) |
 | PCE at 50 ohm (stretch) | at least 88 % | 93.9 % (A) | 94.2 % (B) | 92.9 % (A) | met |
 | residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.19 to +0.56 ns (A) | +0.27 to +0.55 ns (B) | +0.16 to +0.60 ns (A) | met |
 | residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.62 to +1.15 ns (A) | -1.88 to +0.94 ns (B) | +0.66 to +1.41 ns (A) | met (the 1 ns stretch row is missed) |
@@ -68,7 +71,7 @@ simulate its schematic.
 | pwm_ea phase margin in its network | at least 60 deg | 95.5 deg (A) | 96.7 deg (A) | 94.0 deg (A) | met |
 | PWM loop phase margin, model | at least 50 deg | 67.1 deg (C) | 47.8 deg (C) | 61.2 deg (C) | missed at slow |
 | model PCE less transistor PCE, 200 ohm | within 3 pp | +2.32 pp (C) | not measured | not measured | met at tt |
-| control current, 50 ohm | at most 500 uA | 215 uA (A) | | | met at 50 ohm |
+| control current | at most 500 uA | 215 uA at 50 ohm (A), 115 uA at 500 ohm (F) | | | met |
 | readout buffer phase margin | at least 60 deg | 70.5 deg (A) | 73.2 deg (A) | 67.4 deg (A) | met |
 | bias start-up | at most 15 us | 6.5 us (A) | 7.1 us (A) | 5.9 us (A) | met |
 | start-up threshold | 1.0 to 1.4 V | 1.208 V (A) | 1.285 V (A) | 1.136 V (A) | met |

@@ -559,3 +559,36 @@ on-delay +0.27 to +0.55 ns, off-delay -1.88 to +0.94 ns, 177 uA of control curre
 period and 20 to 22 window openings. The off-delay meets its 2 ns row but not the 1 ns stretch row.
 
 KLU is often the faster choice for transient benches, but for this circuit it is not the safe one.
+
+## Light load
+
+At 500 ohm each burst of at least three whole 1X cycles lifts V_O by about 30 mV, and the load then
+takes 3.6 mA from C_L, so V_O needs five to six periods to come back, and the type-II integrator
+winds down and up on the way. The 136-cycle runs therefore hold only two burst starts and no
+burst-to-burst window. A 300-cycle run at tt (`signoff sim signoff/tiarect.toml rectifier --corner
+tt --at rload=500 --at cycles=300`, KLU, reltol 2e-3, schematic, 53 CPU-minutes) gave a window from
+cycle 147.5 to 259 (two intervals of about 56 cycles) with V_O 1.803 to 1.820 V, mean 1.805 V and
+a drift of 4.3 mV, PCE 81.6 %, VCR 74.1 %, 115 uA of control current, 54 uA of gate drive, one GS
+set a period and 5 to 7 openings of each window. Three such runs would hold three CI slots for
+about an hour, and the test mode runs, which signoff starts after the offset samples, would then
+end too late for CI's 120 minutes, so CI keeps 136 cycles and lists the 500 ohm cells.
+
+## Run-time settings, third cut
+
+With the sparse solver the runs cost about a quarter more than with KLU, so the relative tolerance
+of the whole-circuit decks was loosened from 2e-3 to 5e-3. Six-cycle runs at tt and 50 ohm from
+the same start (copies of signoff's run.sp, single thread, on a machine running four other
+simulations, so the CPU times compare only with each other):
+
+| run | solver, reltol | CPU s | accepted points | rejected | iterations |
+|---|---|---|---|---|---|
+| a_base | KLU, 2e-3 | 213 | 2988 | 550 | 13076 |
+| s_base | sparse, 2e-3 | 236 | 2988 | 550 | 13128 |
+| s_rel5 | sparse, 5e-3 | 186 | 2430 | 168 | 9642 |
+| s_rel10 | sparse, 1e-2 | 182 | 2313 | 81 | 9124 |
+| b_abstol | KLU, 2e-3, abstol 1e-9, vntol 1e-5 | 207 | 2983 | 548 | 12324 |
+
+At cycle 5.9 V_O is the same in every run to 0.1 mV. Against s_base the control voltages of
+s_rel5 differ by at most 2.3 mV and its 24 delays of cycles 3 to 6 by at most 0.07 ns, while
+s_rel10 differs by 4.4 mV and 0.13 ns for little more gain, so 5e-3 was taken. A looser abstol
+saves nothing, because the iterations are spent on the switching edges, not on the sleeping nodes.
