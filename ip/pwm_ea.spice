@@ -63,5 +63,8 @@ XR23 R22 R23 VSS rppd w=0.5u l=980u
 XR24 R23 R24 VSS rppd w=0.5u l=980u
 XR25 R24 NC1 VSS rppd w=0.5u l=980u
 XC1 NC1 DIV cap_cmim w=75u l=75u $ C1 = 8.5 pF
-XC2 FB DIV cap_cmim w=15u l=15u $ C2 = 0.34 pF, pole near 190 kHz
+* C2 is kept small so that the compensator pole, set by the amplifier's own roll-off rather
+* than by C2, stays near 150 kHz at the slow corner, where the slower ramp raises the PWM
+* gain. A smaller C2 costs phase margin in the amplifier's own loop.
+XC2 FB DIV cap_cmim w=8u l=8u $ C2 = 0.1 pF, network pole near 650 kHz
 .ends
