@@ -30,7 +30,9 @@ XMP2 V1 D1 VO_CTL VO_CTL sg13_hv_pmos w=2u l=1u
 XMPL SL PB VO_CTL VO_CTL sg13_hv_pmos w=2u l=2u m=4
 XMP6 V2 V1 SL VO_CTL sg13_hv_pmos w=4u l=1u $ twice MP1 at 2 uA, so V1 rests at the mirror level
 XMN6 V2 IB VSS VSS sg13_hv_nmos w=2u l=2u m=2 $ 2 uA sink
-XCC V1 VZ cap_cmim w=36u l=36u $ Miller capacitor with nulling resistor
+* The Miller capacitor is 1 pF, so the amplifier's roll-off in its network stays above the
+* PWM loop crossover at the slow corner. A smaller one costs the amplifier's own margin at fast.
+XCC V1 VZ cap_cmim w=26u l=26u $ Miller capacitor with nulling resistor
 XRZ VZ V2 VSS rppd w=0.5u l=80u $ about 1/gm6, pushes the zero to the left half plane
 
 * output follower
@@ -63,8 +65,7 @@ XR23 R22 R23 VSS rppd w=0.5u l=980u
 XR24 R23 R24 VSS rppd w=0.5u l=980u
 XR25 R24 NC1 VSS rppd w=0.5u l=980u
 XC1 NC1 DIV cap_cmim w=75u l=75u $ C1 = 8.5 pF
-* C2 is kept small so that the compensator pole, set by the amplifier's own roll-off rather
-* than by C2, stays near 150 kHz at the slow corner, where the slower ramp raises the PWM
-* gain. A smaller C2 costs phase margin in the amplifier's own loop.
-XC2 FB DIV cap_cmim w=8u l=8u $ C2 = 0.1 pF, network pole near 650 kHz
+* C2 is kept small because the slow ramp raises the PWM gain, and with it the loop crossover
+* at 500 ohm. A smaller C2 costs phase margin in the amplifier's own loop.
+XC2 FB DIV cap_cmim w=10u l=10u $ C2 = 0.15 pF, pole near 420 kHz
 .ends
