@@ -592,3 +592,31 @@ At cycle 5.9 V_O is the same in every run to 0.1 mV. Against s_base the control 
 s_rel5 differ by at most 2.3 mV and its 24 delays of cycles 3 to 6 by at most 0.07 ns, while
 s_rel10 differs by 4.4 mV and 0.13 ns for little more gain, so 5e-3 was taken. A looser abstol
 saves nothing, because the iterations are spent on the switching edges, not on the sleeping nodes.
+
+## PWM loop margin at slow
+
+The model's margin at 500 ohm and slow (47.8 degrees) was set by the compensator's pole, which the
+fit of pwm_ea in its network put at 91 kHz at slow, 113 kHz at tt and 141 kHz at fast, well below
+the 190 kHz of R2 and C2 alone, because the amplifier's own roll-off adds to it. At 500 ohm the
+crossover lies near 60 kHz at every corner. Scans on the model alone (slow parameters, one
+parameter changed) showed that the 500 ohm margin hardly follows the compensator gain, because
+the loop skips periods there, while it follows the pole closely (47.8, 51.6, 56.0 and 63.3 degrees
+for a pole at 91, 120, 150 and 200 kHz). At tt a lower gain even lowered the margin (71.1 to 53.6
+degrees at G = 2.0), so R2 was left alone.
+
+| C2 | Miller C | fitted pole at slow | pm_ea slow / tt / fast | pwm_pm_deg slow / tt / fast |
+|---|---|---|---|---|
+| 15 um (0.34 pF) | 36 um (1.95 pF) | 91 kHz | 96.7 / 95.5 / 94.0 | 47.8 / 67.1 / 61.2 |
+| 7 um | 36 um | 167 kHz | 67.2 / 64.6 / 61.7 | 56.1 at slow |
+| 8 um | 36 um | 155 kHz | 70.8 / 68.3 / 65.5 | 55.4 / 58.9 / 62.3 |
+| 10 um (0.15 pF) | 26 um (1.0 pF) | 199.5 kHz | 81.1 / 78.7 / 75.7 | 60.1 / 61.9 / 65.7 |
+
+The last line is kept (`signoff sim signoff/tiarect.toml model --corner C` for the model figures,
+ea_loop for pm_ea, schematic). A smaller C2 alone costs the amplifier's own margin, because C2 is
+the lead in its feedback, and the smaller Miller capacitor wins it back. Note that the fitted pole
+now sits at the top edge of the 1 to 200 kHz fit band at every corner, so the model's compensator
+is bounded by the fit range rather than by a pole inside it (fit error 6 to 11 %). The ripple that
+reaches EA near the PWM rate is about twice what it was (EA/V_O at 450 kHz 1.34 at slow and 2.09 at
+fast), but EA's slope in 0X at 50 ohm stays under 0.09 V/us against the slow ramp's 0.17 V/us, so a
+second crossing of the ramp in one period is not expected. gs_chatter in the whole-circuit runs
+is the row that would show it.
