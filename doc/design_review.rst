@@ -58,8 +58,9 @@ review of the plan added cases R1 to R5 at the end.
      - high
      - Diode stack on an rppd divider tap, threshold 1.0 to 1.4 V over corners, every block works
        from its corner's STU level, start-up from zero recorded.
-     - startup.vstu_on_v row at every corner. The recorded start-up from zero is not built yet
-       and is listed in signoff/pending.
+     - startup.vstu_on_v row at every corner. The start-up from zero is built
+       (benches/startup_zero.sp, `make startup-zero`) but has not been run through, and is
+       listed in signoff/pending.
    * - L2
      - 50 ohm. AC rises through V_O at 170 to 246 mV/ns, so 600 mV of on-offset buys only 2.5 to
        3.6 ns against a 6 ns delay.
@@ -80,14 +81,14 @@ review of the plan added cases R1 to R5 at the end.
      - medium
      - V_EA clamped to the ramp span, integrator held while FORCE_1X is high, tester load stated as
        50 ohm.
-     - testmode prints vo_max_v. The model's load step is not built yet (signoff/pending).
+     - testmode_vo row; the model's load step from 500 to 50 ohm (model bench)
    * - L5
      - DVDD rises after STU. The controller never sees a reset and wakes with its outputs at
        random.
      - medium
      - Host RST_N pin. Reset is RST_N and a synchronised STU. level_up reads low without DVDD.
-     - every whole-circuit bench holds RST_N low for two cycles. The logic bench case with DVDD
-       and RST_N after STU is not built yet (signoff/pending).
+     - every whole-circuit bench holds RST_N low for two cycles; benches/logic_tb.sv starts with
+       DVDD and RST_N after STU, and benches/logic_reset_tb.sv resets from STU alone
    * - B1
      - Fast corner, 4.4 V, 500 ohm. The 0X current grows with drive, so PCE falls below 72 % with a
        0.14 ohm shunt and a small receive coil.
@@ -187,8 +188,9 @@ revised plan.
      - KLU in every transient whole-circuit deck, milliohm wiring folded into the on-resistances
        until the stage is drawn, a maximum step set apart from the print step, and no more runs
        at once than cores.
-     - run times, points a cycle and rejected share per corner in doc/design_notes.md; still
-       2.5 to 3.6 times over budget (whole_circuit_runtime in signoff/pending)
+     - run times, points a cycle and rejected share per corner in doc/design_notes.md. KLU was
+       later dropped again for D6, and the relative tolerance loosened to 5e-3. Still about three
+       times over budget (whole_circuit_runtime in signoff/pending)
    * - D2
      - The error amplifier's cascode-gate window switches were NMOS and could not pass the 1.2 V
        cascode bias, so the output cascode stayed in triode through the window, VC_ON stuck near
@@ -225,10 +227,10 @@ revised plan.
        their operating point only through ngspice's transient fallback, which ignores the start
        state and can leave latches metastable.
      - high
-     - The circuit's own reset holds every latch, nodesets sit on the bistable nodes, and the
-       transient decks use KLU.
-     - signoff's report of every bench; tt and fast now converge by gmin stepping, slow does
-       not start (whole_circuit_op in signoff/pending)
+     - The circuit's own reset holds every latch and nodesets sit on the bistable nodes. KLU
+       itself stalled gmin stepping at slow with false singular refactors, so the whole-circuit
+       decks use the default sparse solver.
+     - signoff's report of every bench; every corner converges by dynamic gmin stepping
    * - M1
      - The whole-circuit decks started the type-II network from values read off earlier runs for
        each corner and load.
@@ -281,8 +283,9 @@ revised plan.
      - high
      - PCE and mean V_O are taken from one burst start to the second after it where periods are
        skipped.
-     - pce_500; tests/test_measure.py (skipping waveform). The 500 ohm runs need about 250
-       cycles for two burst intervals (light_load_runs in signoff/pending)
+     - pce_500; tests/test_measure.py (skipping waveform). The 500 ohm runs need about 300
+       cycles for two burst intervals, which one run outside CI has (light_load_runs in
+       signoff/pending)
    * - P4
      - One start value for every corner and load with the zero at a fifth of crossover leaves the
        slowest closed-loop root at about 96 carrier cycles, and V_O 43 mV off at cycle 104.
@@ -293,6 +296,6 @@ revised plan.
      - At the first landing's slow-corner cost, twelve whole-circuit runs need at least 210
        CPU-minutes, which a 2-core machine cannot fit in 120 minutes.
      - medium
-     - The slow corner's extra cost was fill-in, which KLU removes. Each corner is profiled and the
-       longest runs start first.
+     - The slow corner's extra cost was fill-in, which KLU removed, and which is gone with the
+       sparse solver too now that the milliohm wiring is folded away. Each corner is profiled.
      - run times per corner in doc/design_notes.md
