@@ -59,7 +59,7 @@ review of the plan added cases R1 to R5 at the end.
      - Diode stack on an rppd divider tap, threshold 1.0 to 1.4 V over corners, every block works
        from its corner's STU level, start-up from zero recorded.
      - startup.vstu_on_v row at every corner. The start-up from zero is built
-       (benches/startup_zero.sp, `make startup-zero`) but has not been run through, and is
+       (benches/startup_zero.sp, ``make startup-zero``) but has not been run through, and is
        listed in signoff/pending.
    * - L2
      - 50 ohm. AC rises through V_O at 170 to 246 mV/ns, so 600 mV of on-offset buys only 2.5 to
