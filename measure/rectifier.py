@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.waveforms import CYCLE_S, MeasurementError, crossings, crossings_of, integral, read_table
+from measure.waveforms import CYCLE_S, MeasurementError, crossings, crossings_of, integral, print_figures
 
 COLUMNS = ("vo", "ac1", "ac2", "iac1", "iac2", "iload", "gp1", "gp2", "gs", "ramp_rst", "ictl", "idvdd", "idrv",
            "win_on1", "win_off1", "win_on2", "win_off2")
@@ -186,17 +186,7 @@ def figures(wave):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m measure.rectifier WAVEFORM_FILE", file=sys.stderr)
-        return 2
-    try:
-        found = figures(read_table(arguments[0], COLUMNS))
-    except MeasurementError as error:
-        print(f"rectifier measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("rectifier", arguments, COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.waveforms import CYCLE_S, MeasurementError, crossings, read_table, value_at
+from measure.waveforms import CYCLE_S, MeasurementError, crossings, print_figures, value_at
 
 COLUMNS = ("vo", "gp1", "gp2", "gs", "stu", "vref", "rst_n")
 WINDOW_V = (1.746, 1.854)
@@ -41,17 +41,7 @@ def figures(wave):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m measure.startup WAVEFORM_FILE", file=sys.stderr)
-        return 2
-    try:
-        found = figures(read_table(arguments[0], COLUMNS))
-    except MeasurementError as error:
-        print(f"startup measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("startup", arguments, COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.waveforms import MeasurementError, crossings, read_table, value_at
+from measure.waveforms import MeasurementError, crossings, print_figures, value_at
 
 COLUMNS = ("vo", "freeze", "sel0", "sel1", "read_out", "vc_on1", "vc_off1", "vc_on2", "vc_off2")
 CHANNELS = ("vc_on1", "vc_off1", "vc_on2", "vc_off2")
@@ -49,17 +49,7 @@ def figures(wave):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m measure.testmode WAVEFORM_FILE", file=sys.stderr)
-        return 2
-    try:
-        found = figures(read_table(arguments[0], COLUMNS))
-    except MeasurementError as error:
-        print(f"testmode measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in found:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("testmode", arguments, COLUMNS, figures)
 
 
 if __name__ == "__main__":

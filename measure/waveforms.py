@@ -1,5 +1,6 @@
 """Reading ngspice wrdata tables and finding threshold crossings."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -67,3 +68,19 @@ def integral(time, value, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([value_at(time, value, start)], value[inside], [value_at(time, value, stop)]))
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def print_figures(bench, arguments, columns, figures):
+    """Command-line entry of a measurement: one waveform file in, `name = value` lines out."""
+    if len(arguments) != 1:
+        print(f"usage: python3 -m measure.{bench} WAVEFORM_FILE", file=sys.stderr)
+        return 2
+    try:
+        found = figures(read_table(arguments[0], columns))
+    except MeasurementError as error:
+        print(f"{bench} measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+    return 0
+
