@@ -6,6 +6,7 @@ JOBS ?= $(shell nproc)
 COSIM := build/cosim/mode_controller.vvp
 RTL := rtl/mode_controller.sv rtl/mode_controller_cosim.sv
 RUNS := build/signoff/tiarect/spec
+LABEL := signoff run, tt, schematic
 
 .PHONY: all cosim layout test pytest signoff sim plots crossings startup-zero clean
 
@@ -49,7 +50,7 @@ startup-zero: cosim
 
 # datasheet curves from the typical-corner runs of `make test`
 plots:
-	$(PYTHON) -m measure.plots doc/img --label "signoff run, tt, schematic" \
+	$(PYTHON) -m measure.plots doc/img --label "$(LABEL)" \
 		--rectifier $(RUNS)/rectifier/tt_rload_50 $(RUNS)/rectifier/tt_rload_500 --testmode $(RUNS)/testmode/tt \
 		--model $(RUNS)/model/tt --model-check $(RUNS)/model_check/tt
 

@@ -37,54 +37,43 @@ and flow/ takes the mode controller through the stock OpenROAD flow for ihp-sg13
 
 ## Results
 
-Figures come from five sets of runs, each named in the table by its letter. Every block is simulated
-from its schematic with the kit's junction areas and estimated wire loads, unless a row says
-extracted.
-
-| run | what was run |
-|---|---|
-| A | `.ci/run` on a clean clone of commit ac453a6 (KLU solver, reltol 2e-3), eight simulations at once |
-| B | `signoff sim signoff/tiarect.toml rectifier --corner slow --at rload=50` at commit f1c9efe (sparse solver, reltol 2e-3) |
-| C | `signoff sim signoff/tiarect.toml model --corner C` and `model_check --corner tt` at commit bc64369 |
-| D | `signoff sim signoff/tiarect.toml logic flow --corner tt` at commit 551c78c |
-| F | `signoff sim signoff/tiarect.toml rectifier --corner tt --at rload=500 --at cycles=300` at commit b95ba5d (KLU solver, reltol 2e-3), outside CI |
-
-Whole-circuit figures come from the rectifier bench (136 carrier cycles) and the testmode bench
-(170 cycles) on the bench link described in doc/datasheet.md. At 500 ohm the loop skips five to
-six periods after each burst, so the 136-cycle runs of CI hold too few bursts for a measuring
-window, and the 500 ohm figures come from one 300-cycle run at tt outside CI. The half side is drawn, clean
-in DRC and LVS, but its extracted offset misses the row, so the whole-circuit benches still
-simulate its schematic.
+The figures below come from `.ci/run` on a clean clone of commit 9ba69d9 with an empty HOME (run A),
+which runs `signoff run` on signoff/tiarect.toml and signoff/halfside.toml with eight simulations
+at once. Every block is simulated from its schematic with the kit's junction areas and estimated
+wire loads, unless a row says extracted. Whole-circuit figures come from the rectifier bench (136
+carrier cycles) and the testmode bench (170 cycles) on the bench link described in
+doc/datasheet.md, model figures from the averaged model with its parameters from block runs at
+the same corner. The run took CI_MINUTES minutes and ended VERDICT.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| V_O with ripple, 50 ohm | 1.746 to 1.854 V | 1.797 to 1.824 V (A) | 1.787 to 1.820 V (B) | 1.766 to 1.800 V (A) | met at 50 ohm, open at 500 ohm |
-| mean V_O, 50 ohm | 1.746 to 1.854 V | 1.812 V (A) | 1.810 V (B) | 1.782 V (A) | met at 50 ohm, open at 500 ohm |
-| PCE at 500 ohm | at least 72 % | 81.6 % (F) | not measured | not measured | open (slow, fast, and in CI) |
-| V_O with ripple, 500 ohm | 1.746 to 1.854 V | 1.803 to 1.820 V (F) | not measured | not measured | open (slow, fast, and in CI) |
-| PCE at 50 ohm (stretch) | at least 88 % | 93.9 % (A) | 94.2 % (B) | 92.9 % (A) | met |
-| residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.19 to +0.56 ns (A) | +0.27 to +0.55 ns (B) | +0.16 to +0.60 ns (A) | met |
-| residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.62 to +1.15 ns (A) | -1.88 to +0.94 ns (B) | +0.66 to +1.41 ns (A) | met (the 1 ns stretch row is missed) |
-| sampler and amplifier offset, 20 samples | within 8 mV | -13.1 to +11.1 mV (A) | -12.0 to +10.5 mV (A) | -14.1 to +11.9 mV (A) | missed |
-| the same, extracted, nominal | within 8 mV | +21.1, -16.8 mV | +20.2, -16.7 mV | +21.6, -17.4 mV | missed |
-| readout error after each step | within 5 mV | -5.85 mV on VC_ON1, others within 2.6 mV (A) | not measured | -104 and -234 mV on VC_ON1 and VC_ON2 (A) | missed |
-| pwm_ea phase margin in its network | at least 60 deg | 95.5 deg (A) | 96.7 deg (A) | 94.0 deg (A) | met |
-| PWM loop phase margin, model | at least 50 deg | 67.1 deg (C) | 47.8 deg (C) | 61.2 deg (C) | missed at slow |
-| model PCE less transistor PCE, 200 ohm | within 3 pp | +2.32 pp (C) | not measured | not measured | met at tt |
-| control current | at most 500 uA | 215 uA at 50 ohm (A), 115 uA at 500 ohm (F) | | | met |
-| readout buffer phase margin | at least 60 deg | 70.5 deg (A) | 73.2 deg (A) | 67.4 deg (A) | met |
-| bias start-up | at most 15 us | 6.5 us (A) | 7.1 us (A) | 5.9 us (A) | met |
-| start-up threshold | 1.0 to 1.4 V | 1.208 V (A) | 1.285 V (A) | 1.136 V (A) | met |
-| logic bench failures, reset unknowns | 0, 0 | 0, 0 (D) | | | met |
-| routed violations, worst slack at slow and fast | 0, at least 0 ns | 0, +0.11 ns (D) | | | met |
+| V_O with ripple, 50 ohm | 1.746 to 1.854 V | 1.795 to 1.822 V | 1.790 to 1.824 V | 1.758 to 1.793 V | met |
+| V_O with ripple, 500 ohm | 1.746 to 1.854 V | 1.794 to 1.827 V | 1.803 to 1.831 V | 1.802 to 1.819 V | met |
+| mean V_O, 50 and 500 ohm | 1.746 to 1.854 V | 1.809, 1.814 V | 1.808, 1.817 V | 1.778, 1.811 V | met |
+| PCE at 500 ohm | at least 72 % | 80.4 % | 83.5 % | 79.4 % | met |
+| PCE at 50 ohm (stretch) | at least 88 % | 93.9 % | | | met |
+| residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.11 to +0.62 ns | +0.42 to +0.59 ns | +0.20 to +0.64 ns | met |
+| residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | -2.13 to +1.28 ns | -1.73 to +0.95 ns | +0.72 to +1.37 ns | missed at tt |
+| sampler and amplifier offset, 20 samples | within 8 mV | -13.1 to +11.1 mV | -12.0 to +10.5 mV | -14.1 to +11.9 mV | missed |
+| the same, extracted, 20 samples | within 8 mV | EXTRACTED | | | missed |
+| readout error after each step | within 5 mV | -5.41 to +2.86 mV | -4.02 to +1.78 mV | -183 to +1.87 mV | missed at tt and fast |
+| pwm_ea phase margin in its network | at least 60 deg | 78.7 deg | 81.1 deg | 75.7 deg | met |
+| PWM loop phase margin, model | at least 50 deg | 61.9 deg | 60.1 deg | 65.7 deg | met |
+| model PCE less transistor PCE, 200 ohm | within 3 pp | +2.25 pp | +2.17 pp | +1.42 pp | met |
+| control current, 50 and 500 ohm | at most 500 uA | 216, 115 uA | | | met |
+| readout buffer phase margin | at least 60 deg | 70.5 deg | 73.2 deg | 67.4 deg | met |
+| bias start-up | at most 15 us | 6.5 us | 7.1 us | 5.9 us | met |
+| start-up threshold | 1.0 to 1.4 V | 1.208 V | 1.285 V | 1.136 V | met |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | met |
+| routed violations, worst slack at slow and fast | 0, at least 0 ns | 0, +0.11 ns | | | met |
 
-The extracted offsets are single nominal runs (`signoff sim signoff/halfside.toml halfside_dc
---corner C --samples 0`); the 20-sample run of signoff/halfside.toml in run A gave -30.2 to
-+32.9 mV. The drawn half side gives zero DRC errors and an LVS match in signoff/halfside.toml.
-At fast, forced 1X lifts V_O to 2.0 V and VC_ON to 1.78 V, and after FREEZE VC_ON follows V_O
-down instead of holding, which is why its readout misses there. The model figures come from the
-averaged model with its parameters from block runs at each corner. The slow corner's whole
-circuit runs since the whole-circuit decks moved from KLU to the sparse solver (doc/design_notes.md).
+At 500 ohm each burst lifts V_O by about 30 mV and the loop then skips periods, so the 136-cycle
+runs hold three burst starts and their measuring window begins with the first burst after the
+start (cycle 4 at tt and fast, 19.5 at slow). The residual off-delay settles where AC only grazes
+V_O just before GP rises, and the gate's kick then lifts AC by about 12 mV, so the measured delay
+of an edge jumps between about +0.6 and -1.5 ns for sub-millivolt differences (doc/design_notes.md,
+Off-delay near zero current). The half side is drawn, clean in DRC and LVS, but its extracted offset
+misses the row, so the whole-circuit benches still simulate its schematic.
 
 ## Set-up and commands
 

@@ -57,50 +57,42 @@ drive, 1.854 V).
 
 ## Characteristics
 
-Each figure names its run by letter.
+Every figure comes from `.ci/run` on a clean clone of commit 9ba69d9 (run A), with every block
+simulated from its schematic unless the column says extracted, and model figures from the averaged
+model with its parameters from block runs at the same corner. The whole circuit has not been
+simulated with the extracted half side yet, so the extracted column holds only the half side's own
+bench. Blank cells were not run.
 
-| run | what was run |
-|---|---|
-| A | `.ci/run` on a clean clone of commit ac453a6, schematic |
-| B | `signoff sim signoff/tiarect.toml rectifier --corner slow --at rload=50` at commit f1c9efe, schematic |
-| C | `signoff sim signoff/tiarect.toml model --corner C` and `model_check --corner tt` at commit bc64369, model with block parameters from schematic runs |
-| D | `signoff sim signoff/tiarect.toml logic flow --corner tt` at commit 551c78c |
-| F | `signoff sim signoff/tiarect.toml rectifier --corner tt --at rload=500 --at cycles=300` at commit b95ba5d, schematic |
-| E | `signoff sim signoff/halfside.toml halfside_dc --corner C --samples 0`, extracted half side |
+| figure | condition | slow | typical | fast | extracted | unit |
+|---|---|---|---|---|---|---|
+| V_O, ripple included | 50 ohm, last 32 cycles | 1.790 to 1.824 | 1.795 to 1.822 | 1.758 to 1.793 | | V |
+| V_O, ripple included | 500 ohm, last 32 cycles | 1.803 to 1.831 | 1.794 to 1.827 | 1.802 to 1.819 | | V |
+| mean V_O | 50 ohm, last two PWM periods | 1.808 | 1.809 | 1.778 | | V |
+| mean V_O | 500 ohm, burst to burst | 1.817 | 1.814 | 1.811 | | V |
+| PCE | 50 ohm | 94.2 | 93.9 | 92.8 | | % |
+| PCE | 200 ohm | 90.7 | 90.4 | 88.1 | | % |
+| PCE | 500 ohm, burst to burst | 83.5 | 80.4 | 79.4 | | % |
+| VCR | 50 ohm | 92.1 | 91.4 | 90.7 | | % |
+| residual on-delay | 50 ohm, cycles 100 to 116 | +0.42 to +0.59 | +0.11 to +0.62 | +0.20 to +0.64 | | ns |
+| residual off-delay | 50 ohm, cycles 100 to 116 | -1.73 to +0.95 | -2.13 to +1.28 | +0.72 to +1.37 | | ns |
+| control current | 50 ohm, VO_CTL and DVDD | 177 | 216 | 247 | | uA |
+| control current | 500 ohm | 96 | 115 | 148 | | uA |
+| PMOS gate-drive current | 50 ohm | 534 | 532 | 467 | | uA |
+| path offset, 20 samples | halfside_dc | -12.0 to +10.5 | -13.1 to +11.1 | -14.1 to +11.9 | EXTRACTED_ALL | mV |
+| readout error, 2 us after a step | 10 pF and 1 Mohm | -4.02 to +1.78 | -5.41 to +2.86 | -183 to +1.87 | | mV |
+| highest V_O in forced 1X | test mode, 50 ohm | 1.862 | 1.939 | 2.018 | | V |
+| pwm_ea phase margin in its network | | 81.1 | 78.7 | 75.7 | | deg |
+| PWM loop phase margin | model, lower of 50 and 500 ohm | 60.1 | 61.9 | 65.7 | | deg |
+| V_O dip and recovery, 500 to 50 ohm | model | 115, 96 | 131, 79 | 153, 81 | | mV, us |
+| V_O dip and recovery, k 0.2 to 0.1 | model, 100 ohm | 28, 54 | 33, 52 | 38, 48 | | mV, us |
+| model PCE less transistor PCE | 200 ohm | +2.17 | +2.25 | +1.42 | | pp |
+| readout buffer phase margin | mux, 10 pF, 1 Mohm | 73.2 | 70.5 | 67.4 | | deg |
+| STU threshold | V_O rising | 1.285 | 1.208 | 1.136 | | V |
+| bias start-up | after a 10 us ramp of V_O | 7.1 | 6.5 | 5.9 | | us |
+| mode controller | worst setup and hold slack at 10 MHz, 5 % derate | +0.99 hold | | +0.11 hold | | ns |
 
-The whole circuit has not been simulated with the extracted half side yet, so the extracted column
-holds only the half side's own bench. Blank cells were not run.
-
-| figure | condition | slow | typical | fast | extracted | unit | run |
-|---|---|---|---|---|---|---|---|
-| V_O, ripple included | 50 ohm, cycles 104 to 136 | 1.787 to 1.820 | 1.797 to 1.824 | 1.766 to 1.800 | | V | B, A |
-| mean V_O | 50 ohm, two PWM periods | 1.810 | 1.812 | 1.782 | | V | B, A |
-| PCE | 50 ohm | 94.2 | 93.9 | 92.9 | | % | B, A |
-| PCE | 200 ohm, transistors | | 90.3 | | | % | C |
-| PCE | 500 ohm, burst to burst | | 81.6 | | | % | F |
-| V_O, ripple included | 500 ohm, cycles 147 to 259 | | 1.803 to 1.820 | | | V | F |
-| control current | 500 ohm | | 115 | | | uA | F |
-| VCR | 50 ohm | 92.2 | 91.1 | 90.5 | | % | B, A |
-| residual on-delay | 50 ohm, cycles 100 to 116 | +0.27 to +0.55 | +0.19 to +0.56 | +0.16 to +0.60 | | ns | B, A |
-| residual off-delay | 50 ohm, cycles 100 to 116 | -1.88 to +0.94 | +0.62 to +1.15 | +0.66 to +1.41 | | ns | B, A |
-| control current | 50 ohm, VO_CTL and DVDD | 177 | 215 | 254 | | uA | B, A |
-| PMOS gate-drive current | 50 ohm | 536 | 533 | 495 | | uA | B, A |
-| path offset, 20 samples | halfside_dc | -12.0 to +10.5 | -13.1 to +11.1 | -14.1 to +11.9 | | mV | A |
-| path offset, nominal | halfside_dc | | | | +20.2 to +21.6 on, -16.7 to -17.4 off | mV | E |
-| readout error, 2 us after a step | 10 pF and 1 Mohm | | -5.85 to +2.53 | -234 to +1.11 | | mV | A |
-| highest V_O in forced 1X | test mode, 50 ohm | | 1.94 | 2.02 | | V | A |
-| pwm_ea phase margin in its network | | 96.7 | 95.5 | 94.0 | | deg | A |
-| PWM loop phase margin | model, lower of 50 and 500 ohm | 47.8 | 67.1 | 61.2 | | deg | C |
-| V_O dip and recovery, 500 to 50 ohm | model | 129, 99 | 136, 80 | 158, 74 | | mV, us | C |
-| V_O dip and recovery, k 0.2 to 0.1 | model, 100 ohm | 30, 52 | 33, 54 | 39, 45 | | mV, us | C |
-| model PCE less transistor PCE | 200 ohm | | +2.32 | | | pp | C |
-| readout buffer phase margin | mux, 10 pF, 1 Mohm | 73.2 | 70.5 | 67.4 | | deg | A |
-| STU threshold | V_O rising | 1.285 | 1.208 | 1.136 | | V | A |
-| bias start-up | after a 10 us ramp of V_O | 7.1 | 6.5 | 5.9 | | us | A |
-| mode controller | worst setup and hold slack at 10 MHz, 5 % derate | +0.99 hold | | +0.11 hold | | ns | D |
-
-The specification's rows that these figures miss (the offset, the readout at fast, the PWM
-margin at slow) are listed with their causes in the project's open items.
+The specification's rows that these figures miss (the off-delay at tt, the offset, the readout at
+tt and fast) are listed with their causes in the project's open items.
 
 ## Operation
 
@@ -158,13 +150,13 @@ RST_N from V_O as a host would.
 
 ## Main curves
 
-The curves are drawn by `make plots` from the typical-corner runs that `make test` leaves under
-build/, schematic, and the drawn half side by `make layout`.
+The curves are drawn by `make plots` from the typical-corner runs of run A, schematic, and the
+drawn half side by `layout/snapshot.py` after `make layout`.
 
 ![mean V_O and PCE against R_L](img/load_sweep.png)
 
 Mean V_O and PCE of the averaged model against R_L, each over its own measuring window, with the
-whole-circuit runs at 50 and 200 ohm as points (the 500 ohm run has no window in 136 cycles).
+whole-circuit runs at 50, 200 and 500 ohm as points.
 
 ![V_O at 50 and 500 ohm](img/regulation.png)
 

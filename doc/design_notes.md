@@ -577,8 +577,9 @@ end too late for CI's 120 minutes, so CI keeps 136 cycles and lists the 500 ohm 
 
 With the sparse solver the runs cost about a quarter more than with KLU, so the relative tolerance
 of the whole-circuit decks was loosened from 2e-3 to 5e-3. Six-cycle runs at tt and 50 ohm from
-the same start (copies of signoff's run.sp, single thread, on a machine running four other
-simulations, so the CPU times compare only with each other):
+the same start (copies of signoff's run.sp run by hand without signoff's `num_threads=1`, so
+ngspice used two threads and the CPU times add both, on a machine running four other
+simulations, so the times compare only with each other):
 
 | run | solver, reltol | CPU s | accepted points | rejected | iterations |
 |---|---|---|---|---|---|
@@ -620,3 +621,39 @@ reaches EA near the PWM rate is about twice what it was (EA/V_O at 450 kHz 1.34 
 fast), but EA's slope in 0X at 50 ohm stays under 0.09 V/us against the slow ramp's 0.17 V/us, so a
 second crossing of the ramp in one period is not expected. gs_chatter in the whole-circuit runs
 is the row that would show it.
+
+## Off-delay near zero current
+
+In run A of the README (`.ci/run` on commit 9ba69d9, sparse solver, reltol 5e-3, the new pwm_ea)
+the off-delay at tt and 50 ohm read -2.13 to +1.28 ns, against +0.62 to +1.15 ns in the clean-clone
+run of ac453a6 (KLU, reltol 2e-3, the old pwm_ea). Cycle by cycle it jumps between about +0.6 and
+-1.5 ns while VC_OFF moves by 1 mV, and the -2.13 ns edge is side 2's first turn-off after a burst
+start (cycle 109). The waveform around a turn-off shows why. The current through MP2 falls to
+about 2 mA 1 ns before GP2 rises and AC2 lies only 1 mV above V_O there, so the off-loop has put
+the turn-off within a nanosecond of the current's zero. GP2's rising edge then kicks AC2 up by
+about 12 mV through the gate-drain capacitance, and AC2 crosses V_O for good 1.5 ns later. If AC2
+dips below V_O just before the kick, the edge reads about +0.6 ns, otherwise about -1.5 ns. The
+physical turn-off error is under a nanosecond either way, but the measured figure is bimodal, and
+a looser tolerance or a small change of the ripple on V_O can move it from one mode to the other.
+The figure is kept as the specification defines it, so the row stays listed.
+
+## Run times of the whole circuit, third cut
+
+The clean-clone `.ci/run` of commit 9ba69d9 (sparse solver, reltol 5e-3, eight simulations at once
+on eight cores, so these are loaded single-thread times):
+
+| run | analysis time | accepted points a cycle | rejected |
+|---|---|---|---|
+| rectifier, tt, 50 ohm | 42.6 min | 399 | 6.5 % |
+| rectifier, slow, 50 ohm | 41.7 min | 399 | 7.1 % |
+| rectifier, fast, 50 ohm | 37.9 min | 393 | 5.5 % |
+| rectifier, tt, 500 ohm | 26.7 min | 374 | 1.1 % |
+| rectifier, slow, 500 ohm | 26.0 min | 374 | 1.2 % |
+| rectifier, fast, 500 ohm | 26.0 min | 374 | 1.0 % |
+| testmode, tt | 51.1 min | 400 | 6.6 % |
+| testmode, slow | 51.0 min | 401 | 7.1 % |
+| testmode, fast | 46.8 min | 399 | 5.7 % |
+| model_check transistor run, 72 cycles at 200 ohm, tt / slow / fast | 15.2 / 15.9 / 15.4 min | 380 | 2.6 to 3.0 % |
+
+The slow corner now costs no more than typical. Every run stays above the 15-minute budget, and
+the points a cycle sit close to the floor of 368 that the 0.4 ns maximum step sets.
