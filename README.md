@@ -43,7 +43,10 @@ at once. Every block is simulated from its schematic with the kit's junction are
 wire loads, unless a row says extracted. Whole-circuit figures come from the rectifier bench (136
 carrier cycles) and the testmode bench (170 cycles) on the bench link described in
 doc/datasheet.md, model figures from the averaged model with its parameters from block runs at
-the same corner. The run took CI_MINUTES minutes and ended VERDICT.
+the same corner. The run took 101 minutes. It ended SIGNOFF FAIL for signoff/tiarect.toml only because eleven rows of
+the pending list had been met and were still listed, which signoff counts as a failure, and SIGNOFF
+OPEN for signoff/halfside.toml. Those rows were then removed, so the list holds exactly the rows
+that failed in that run.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
@@ -55,7 +58,7 @@ the same corner. The run took CI_MINUTES minutes and ended VERDICT.
 | residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.11 to +0.62 ns | +0.42 to +0.59 ns | +0.20 to +0.64 ns | met |
 | residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | -2.13 to +1.28 ns | -1.73 to +0.95 ns | +0.72 to +1.37 ns | missed at tt |
 | sampler and amplifier offset, 20 samples | within 8 mV | -13.1 to +11.1 mV | -12.0 to +10.5 mV | -14.1 to +11.9 mV | missed |
-| the same, extracted, 20 samples | within 8 mV | EXTRACTED | | | missed |
+| the same, extracted, 20 samples | within 8 mV | -28.2 to +32.6 mV | -26.7 to +32.0 mV | -30.2 to +32.9 mV | missed |
 | readout error after each step | within 5 mV | -5.41 to +2.86 mV | -4.02 to +1.78 mV | -183 to +1.87 mV | missed at tt and fast |
 | pwm_ea phase margin in its network | at least 60 deg | 78.7 deg | 81.1 deg | 75.7 deg | met |
 | PWM loop phase margin, model | at least 50 deg | 61.9 deg | 60.1 deg | 65.7 deg | met |

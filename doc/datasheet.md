@@ -78,7 +78,7 @@ bench. Blank cells were not run.
 | control current | 50 ohm, VO_CTL and DVDD | 177 | 216 | 247 | | uA |
 | control current | 500 ohm | 96 | 115 | 148 | | uA |
 | PMOS gate-drive current | 50 ohm | 534 | 532 | 467 | | uA |
-| path offset, 20 samples | halfside_dc | -12.0 to +10.5 | -13.1 to +11.1 | -14.1 to +11.9 | EXTRACTED_ALL | mV |
+| path offset, 20 samples | halfside_dc | -12.0 to +10.5 | -13.1 to +11.1 | -14.1 to +11.9 | -30.2 to +32.9 over the three corners | mV |
 | readout error, 2 us after a step | 10 pF and 1 Mohm | -4.02 to +1.78 | -5.41 to +2.86 | -183 to +1.87 | | mV |
 | highest V_O in forced 1X | test mode, 50 ohm | 1.862 | 1.939 | 2.018 | | V |
 | pwm_ea phase margin in its network | | 81.1 | 78.7 | 75.7 | | deg |
