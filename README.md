@@ -74,8 +74,10 @@ At 500 ohm each burst lifts V_O by about 30 mV and the loop then skips periods, 
 runs hold three burst starts and their measuring window begins with the first burst after the
 start (cycle 4 at tt and fast, 19.5 at slow). The residual off-delay settles where AC only grazes
 V_O just before GP rises, and the gate's kick then lifts AC by about 12 mV, so the measured delay
-of an edge jumps between about +0.6 and -1.5 ns for sub-millivolt differences (doc/design_notes.md,
-Off-delay near zero current). The half side is drawn, clean in DRC and LVS, but its extracted offset
+of an edge jumps between about +0.6 and -1.5 ns for sub-millivolt differences. The looser
+relative tolerance of the whole-circuit decks (5e-3, for run time) pushes more edges into the early
+mode: a reference run at 2e-3 gave -1.88 to +1.40 ns at tt (doc/design_notes.md, Off-delay near
+zero current). The half side is drawn, clean in DRC and LVS, but its extracted offset
 misses the row, so the whole-circuit benches still simulate its schematic.
 
 ## Set-up and commands
