@@ -591,7 +591,9 @@ simulations, so the times compare only with each other):
 
 At cycle 5.9 V_O is the same in every run to 0.1 mV. Against s_base the control voltages of
 s_rel5 differ by at most 2.3 mV and its 24 delays of cycles 3 to 6 by at most 0.07 ns, while
-s_rel10 differs by 4.4 mV and 0.13 ns for little more gain, so 5e-3 was taken. A looser abstol
+s_rel10 differs by 4.4 mV and 0.13 ns for little more gain, so 5e-3 was taken. Over a whole run this
+did not hold for the off-delay once its loop had settled near zero current, as the section on
+that delay below shows. A looser abstol
 saves nothing, because the iterations are spent on the switching edges, not on the sleeping nodes.
 
 ## PWM loop margin at slow
