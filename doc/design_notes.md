@@ -665,9 +665,10 @@ and 50 ohm, a copy of signoff's run.sp with signoff's own ngspice settings, sing
 minutes of analysis for 479 accepted points a cycle and 17.5 % rejected) gave off-delays of -1.88
 to +1.40 ns in cycles 100 to 116, with 1 of 23 edges below -1 ns, and on-delays of +0.19 to +0.55 ns.
 Run A at reltol 5e-3 has 11 of its 23 off-delay edges below -1 ns and its lowest at -2.13 ns, and
-the clean-clone run of ac453a6 (KLU, reltol 2e-3, the old pwm_ea) had none below +0.62 ns. So the
-looser tolerance does move the off-delay figure, by flipping edges into the early mode, and the
-new network or the solver moves it a little too. The tolerance stays at 5e-3 for now, because at
+the clean-clone run of ac453a6 (KLU, reltol 2e-3, the old pwm_ea) had none below +0.62 ns. A second
+reference run with the old pwm_ea at reltol 5e-3 (sparse solver, 117 cycles, 42.7 minutes) gave
+-1.55 to +1.11 ns with 7 of 24 edges below -1 ns. So the looser tolerance moves the off-delay
+figure by flipping edges into the early mode, and the new network moves it a little further. The tolerance stays at 5e-3 for now, because at
 2e-3 the 136-cycle runs would cost about 1.5 times as much and the testmode runs would pass their
 60-minute bound, so CI would not fit its 120 minutes. The delay rows therefore need either a
 turn-off that does not graze V_O (the gate kick taken out of the node the off-sampler reads) or a
