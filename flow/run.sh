@@ -40,4 +40,4 @@ FLOW_SDC="$root/flow/constraint.sdc" RESULTS_DIR="$root/$results" \
     echo "flow: timing failed, see $work/timing.log" >&2
     exit 1
 }
-grep -E '^(slack|flow:)' "$work/timing.log" | sed 's/^slack/slack_ns/' || true
+grep -E '^(slack|flow:)' "$work/timing.log" | sed 's/^slack/slack_ns/'

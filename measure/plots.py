@@ -14,7 +14,7 @@ from measure import model, model_check, rectifier, startup, testmode  # noqa: E4
 from measure.waveforms import CYCLE_S, crossings, read_table  # noqa: E402
 
 COLUMNS = rectifier.COLUMNS + ("vc_on1", "vc_off1", "vc_on2", "vc_off2", "ea", "ramp")
-WINDOW_V = (1.746, 1.854)
+WINDOW_V = startup.WINDOW_V
 SWEEP_OHM = (50, 75, 100, 150, 200, 300, 400, 500)
 
 
@@ -114,10 +114,10 @@ def model_steps(folder, path, title):
     finish(figure, axis, "time from the change (us)", "V_O (V)", path, title)
 
 
-def transistor_point(folder, name):
+def transistor_point(folder):
     """Mean V_O and PCE over the measuring window of a whole-circuit run, or None where it has none."""
+    wave = read_table(folder / "rectifier.txt", rectifier.COLUMNS)
     try:
-        wave = read_table(folder / name, rectifier.COLUMNS)
         start, stop, _ = rectifier.pwm_window(wave)
     except rectifier.MeasurementError:
         return None
@@ -166,13 +166,10 @@ def main(arguments):
         regulation([("50 ohm", heavy), ("500 ohm", light)], options.out / "regulation.png", options.label)
     if options.model:
         model_steps(options.model, options.out / "model_steps.png", f"model, {options.label}")
-        points = {}
-        for load, folder, name in ((50, (options.rectifier or [None, None])[0], "rectifier.txt"),
-                                   (200, options.model_check, "rectifier.txt"),
-                                   (500, (options.rectifier or [None, None])[1], "rectifier.txt")):
-            found = transistor_point(folder, name) if folder else None
-            if found:
-                points[load] = found
+        runs = {200: options.model_check}
+        if options.rectifier:
+            runs.update({50: options.rectifier[0], 500: options.rectifier[1]})
+        points = {load: found for load, folder in runs.items() if folder and (found := transistor_point(folder))}
         load_sweep(options.model, points, options.out / "load_sweep.png", f"model line, transistor points; {options.label}")
     if options.testmode:
         wave = read_table(options.testmode / "testmode.txt", testmode.COLUMNS)

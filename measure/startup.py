@@ -4,20 +4,16 @@ import sys
 
 import numpy as np
 
-from measure.waveforms import CYCLE_S, MeasurementError, crossings, print_figures, value_at
+from measure.rectifier import logic_edges
+from measure.waveforms import CYCLE_S, MeasurementError, print_figures, value_at
 
 COLUMNS = ("vo", "gp1", "gp2", "gs", "stu", "vref", "rst_n")
 WINDOW_V = (1.746, 1.854)
 
 
-def gate_on_edges(wave, name):
-    """Falls of a PMOS gate below half of V_O, each one an active turn-on."""
-    return crossings(wave["time"], wave[name] - 0.5 * wave["vo"], 0.0, -1)
-
-
 def figures(wave):
     time = wave["time"]
-    stu_rises = crossings(time, wave["stu"] - 0.5 * wave["vo"], 0.0, +1)
+    stu_rises = logic_edges(wave, "stu", +1)
     stu_rises = stu_rises[stu_rises > 0]
     if len(stu_rises) == 0:
         raise MeasurementError("STU never rises")
@@ -25,7 +21,8 @@ def figures(wave):
     found = [("stu_us", 1e6 * stu), ("vo_at_stu_v", value_at(time, wave["vo"], stu))]
 
     for side in ("gp1", "gp2"):
-        edges = gate_on_edges(wave, side)
+        # each fall of a PMOS gate below half of V_O is an active turn-on
+        edges = logic_edges(wave, side, -1)
         edges = edges[edges > stu]
         if len(edges) == 0:
             raise MeasurementError(f"{side.upper()} never switches after STU")
