@@ -43,6 +43,9 @@ COUT_ASLEEP OUT_ASLEEP 0 100f
 
 * Hold and control capacitors float while their switches are open, so every node gets 100 Gohm.
 .option rshunt=1e11 klu
+
+* Mean currents only, so a looser tolerance than the block benches.
+.option reltol=1e-3
 .ic v(VC_ON_AWAKE)=0.8 v(VC_OFF_AWAKE)=0.8 v(VC_ON_ASLEEP)=0.8 v(VC_OFF_ASLEEP)=0.8
 .nodeset v(xawake.xeon.vbnc)=1.35 v(xawake.xeon.vbpc)=0.55 v(xawake.xeoff.vbnc)=1.35 v(xawake.xeoff.vbpc)=0.55
 .nodeset v(xasleep.xeon.vbnc)=1.35 v(xasleep.xeon.vbpc)=0.55 v(xasleep.xeoff.vbnc)=1.35 v(xasleep.xeoff.vbpc)=0.55

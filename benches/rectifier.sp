@@ -1,9 +1,11 @@
-rectifier: whole tiarect circuit on the bench link, 136 carrier cycles
+rectifier: whole tiarect circuit on the bench link, 118 carrier cycles at 50 ohm and 136 at 500 ohm
 .include cells.inc
 .include link.inc
 .include host.inc
 .param rload=50 test_cycle=1000
-.param cycles=136 tmax=0.4n
+* The delay window closes at cycle 116. At 500 ohm the bridge bursts about every 30 to 80 cycles,
+* and its window needs three burst starts.
+.param cycles={rload<100?118:136} tmax=0.4n
 
 xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 

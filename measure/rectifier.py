@@ -8,7 +8,7 @@ from measure.waveforms import CYCLE_S, MeasurementError, crossings, crossings_of
 
 COLUMNS = ("vo", "ac1", "ac2", "iac1", "iac2", "iload", "gp1", "gp2", "gs", "ramp_rst", "ictl", "idvdd", "idrv",
            "win_on1", "win_off1", "win_on2", "win_off2")
-RUN_CYCLES = 136
+RUN_CYCLES = 118
 CLOSING_CYCLES = 32
 DELAY_CYCLES = (100, 116)
 MATCH_S = 30e-9
@@ -26,7 +26,7 @@ def logic_edges(wave, name, direction):
 
 
 def closing_window(wave):
-    """The last 32 carrier cycles of a run of at least 136, where ripple is read."""
+    """The last 32 carrier cycles of a run that reaches past the delay window, where ripple is read."""
     time = wave["time"]
     if time[-1] < RUN_CYCLES * CYCLE_S * 0.999:
         raise MeasurementError(f"the run ends at {time[-1] * 1e6:.3f} us, before cycle {RUN_CYCLES}")

@@ -142,6 +142,13 @@ def test_ripple_reports_both_extremes_in_either_order():
             assert (low, high) == (pytest.approx(1.3), pytest.approx(1.82))
 
 
+def test_run_that_stops_before_the_delay_window_ends_fails():
+    with pytest.raises(MeasurementError):
+        rectifier.ripple(rectifier_wave(cycles=116))
+    low, high = rectifier.ripple(rectifier_wave(cycles=118))
+    assert (low, high) == (pytest.approx(1.8), pytest.approx(1.8))
+
+
 def test_window_is_the_last_two_whole_periods():
     wave = rectifier_wave()
     start, stop, _ = rectifier.pwm_window(wave)
