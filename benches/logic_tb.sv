@@ -97,11 +97,12 @@ module logic_tb;
         stop = (fall == NEVER) ? NEVER : fall + SYNC_EDGES + 1;
         if (cycle < start || cycle >= stop) return want;
         n = cycle - start;
+        want.read_en = 1'b1;
         if (n < FORCE_CYCLES) begin
             want.force_1x = 1'b1;
+            want.sel = 2'd0;
         end else begin
             want.freeze = 1'b1;
-            want.read_en = 1'b1;
             n = (n - FORCE_CYCLES) / STEP_CYCLES;
             want.sel = (n > 3) ? 2'd3 : 2'(n);
         end

@@ -4,7 +4,9 @@
 // starts. Around each reset it wakes the half sides two cycles early and, for the four cycles after
 // it, keeps the shunt from closing again, so that a 1X burst lasts at least three cycles. A rising TEST forces 1X for 100 cycles so that the delay loops settle, then freezes the
 // samplers, hands 1X back to the PWM loop and steps the readout mux through the four control
-// voltages, 16 cycles each, holding the last one until TEST falls.
+// voltages, 16 cycles each, holding the last one until TEST falls. The readout path is enabled
+// from the start of the forced phase, so the mux's charge sharing onto the first control voltage
+// happens while its loop can still correct it.
 `timescale 1ns / 1ps
 
 module mode_controller #(
@@ -123,6 +125,6 @@ module mode_controller #(
 
     assign force_1x = (state == FORCE);
     assign freeze   = (state == READ) || (state == HOLD);
-    assign read_en  = freeze;
+    assign read_en  = (state != IDLE);
 
 endmodule
