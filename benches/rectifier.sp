@@ -24,9 +24,10 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 * 1 Tohm shunt on every node lets gmin stepping converge and loads nothing.
 .option rshunt=1e12
 
-* KLU is not used. At the slow corner it reported a singular matrix on refactoring during gmin
-* stepping, even with 10 mS on every node, and the operating point failed. The default sparse
-* solver converges at every corner, for about a quarter more run time.
+* KLU is not used. With it the operating point stalls in gmin stepping at the slow and fast
+* corners and falls back to the transient one, also with no nodesets or with nodesets at the
+* sparse solution. The default sparse solver converges at every corner, and costs 15 to 20 %
+* more in the transient.
 
 .control
 set xtrtol=7
