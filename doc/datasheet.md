@@ -124,11 +124,13 @@ settle, then raises FREEZE, which holds the samplers and shuts the windows, and 
 the PWM loop. It then steps the readout mux through the four control voltages, 16 carrier cycles
 (2.36 us) each, and holds the last until TEST falls. A tester reads READ_OUT 2 us after each step,
 with 50 ohm on V_O. TEST is synchronised to CLK1 by two flops, so each step starts two or three
-carrier cycles after the edge that causes it.
+carrier cycles after the edge that causes it. The buffer and the mux are on from the start of the
+forced phase, so READ_OUT follows VC_ON1 while its loop still runs, and the charge that the mux
+takes from VC_ON1 on connecting is replaced before FREEZE.
 
 | step | cycles after TEST is seen | SEL1 SEL0 | READ_OUT |
 |---|---|---|---|
-| force 1X | 0 to 99 | 00 | off (low) |
+| force 1X | 0 to 99 | 00 | VC_ON1, still regulated |
 | read 1 | 100 to 115 | 00 | VC_ON1 |
 | read 2 | 116 to 131 | 01 | VC_OFF1 |
 | read 3 | 132 to 147 | 10 | VC_ON2 |
