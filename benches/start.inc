@@ -26,8 +26,9 @@
 
 * logic state after the shunt latch's clear
 * With Q low, GS is low, so AWAKE and EN are high, and AC far below VO keeps both comparator
-* outputs low and MP off. WAKE is low at the operating point, before the controller's first output. Without these guesses
-* the solver wandered through the half sides' sleep states and gmin stepping failed.
+* outputs low and MP off. WAKE is low at the operating point, before the controller's first
+* output. Without these guesses the solver wandered through the half sides' sleep states and gmin
+* stepping failed.
 .nodeset v(xdut.gs)=0 v(xdut.awake)=1.8 v(xdut.en)=1.8 v(xdut.wake)=0
 .nodeset v(xdut.out1)=0 v(xdut.out2)=0 v(xdut.gp1)=1.8 v(xdut.gp2)=1.8
 
