@@ -1,12 +1,11 @@
 halfside_dc: input-referred offset of the on and off sampler and error-amplifier paths
 .include ../ip/halfside.spice
 
-* The windows are one-shots, so the offset is found in short transients rather
-* than a DC sweep. AC is held at VO plus a DC input, GP makes a carrier cycle of
-* real edges after a first one that settles the samplers and bias nodes, and each
-* amplifier integrates its sampled input on C_C in its own window. The offset is
-* the input at which a control voltage neither rises nor falls over the second
-* cycle, found by interpolation between runs.
+* The windows are one-shots, so the offset is found in one short transient rather
+* than a DC sweep. AC is held at VO plus a DC input, GP makes carrier cycles of
+* real edges, and each amplifier integrates its sampled input on C_C in its own
+* window. The offset is the input at which a control voltage neither rises nor
+* falls over a cycle, found by interpolation between cycles at different inputs.
 
 * supplies and bias
 VDD vo_ctl 0 {vdd}
@@ -37,71 +36,90 @@ COUT out 0 100f
 .nodeset v(xhs.xeon.vbnc)=1.35 v(xhs.xeon.vbpc)=0.55 v(xhs.xeoff.vbnc)=1.35 v(xhs.xeoff.vbpc)=0.55
 
 .control
-let first = 147.49e-9 + 10e-9
-let last = 2*147.49e-9 + 10e-9
-set from_time = $&first
-set to_time = $&last
+let period = 147.49e-9
 save v(vc_on) v(vc_off)
 
-* drift of each path over the second cycle at -6 and +6 mV
+* Each path sees the input only at its own sample, the on-sample as GP falls
+* (20 ns into a cycle) and the off-sample 3 ns after GP rises (95 ns). An input
+* for the on path is applied 10 ns after the off-sample, and one for the off path
+* 10 ns after the on-sample, so each amplifier has 65 ns to settle before its
+* window opens. With only 15 ns, a 12 mV step still moved the result by 0.1 mV.
+* Each control voltage is read where its own window is shut.
+let on_read_1 = 105e-9
+let on_read_2 = period + 105e-9
+let on_read_3 = 2*period + 105e-9
+let on_read_4 = 3*period + 105e-9
+let off_read_2 = period + 30e-9
+let off_read_3 = 2*period + 30e-9
+let off_read_4 = 3*period + 30e-9
+let off_read_5 = 4*period + 30e-9
+
+* The first pause reports the operating point's abandoned first Newton attempt
+* ("Too many iterations without convergence"). The operating point itself is
+* then found by gmin stepping, as in every run of this bench.
 alter VAC dc=-6m
-tran 0.1n $to_time 0 0.5n
-meas tran on_a find v(vc_on) at=$from_time
-meas tran on_b find v(vc_on) at=$to_time
-meas tran off_a find v(vc_off) at=$from_time
-meas tran off_b find v(vc_off) at=$to_time
-let on_low = on_b - on_a
-let off_low = off_b - off_a
-set on_low = $&on_low
-set off_low = $&off_low
+stop when time > $&on_read_2
+tran 0.1n $&off_read_5 0 0.5n
+delete all
 
+* +6 mV from the second cycle's off-sample, so the first cycle settles the
+* samplers and bias nodes and the second one is at -6 mV
 alter VAC dc=6m
-tran 0.1n $to_time 0 0.5n
-meas tran on_a find v(vc_on) at=$from_time
-meas tran on_b find v(vc_on) at=$to_time
-meas tran off_a find v(vc_off) at=$from_time
-meas tran off_b find v(vc_off) at=$to_time
-let on_high = on_b - on_a
-let off_high = off_b - off_a
+stop when time > $&on_read_3
+resume
+delete all
+
+* on path, linear estimate between -6 and +6 mV
+meas tran on_1 find v(vc_on) at=$&on_read_1
+meas tran on_2 find v(vc_on) at=$&on_read_2
+meas tran on_3 find v(vc_on) at=$&on_read_3
+let on_low = on_2 - on_1
+let on_high = on_3 - on_2
+set on_low = $&on_low
 set on_high = $&on_high
-set off_high = $&off_high
-
-* first estimates, linear between -6 and +6 mV
 let on_zero = -6m - $on_low*12m/($on_high - $on_low)
-let off_zero = -6m - $off_low*12m/($off_high - $off_low)
 set on_zero = $&on_zero
-set off_zero = $&off_zero
-
-* refine each path once at its own estimate, against the nearer end point
 alter VAC dc=$on_zero
-tran 0.1n $to_time 0 0.5n
-meas tran on_a find v(vc_on) at=$from_time
-meas tran on_b find v(vc_on) at=$to_time
-let on_mid = on_b - on_a
+stop when time > $&off_read_4
+resume
+delete all
+
+* off path, the same after the third cycle's on-sample
+meas tran off_2 find v(vc_off) at=$&off_read_2
+meas tran off_3 find v(vc_off) at=$&off_read_3
+meas tran off_4 find v(vc_off) at=$&off_read_4
+let off_low = off_3 - off_2
+let off_high = off_4 - off_3
+set off_low = $&off_low
+set off_high = $&off_high
+let off_zero = -6m - $off_low*12m/($off_high - $off_low)
+set off_zero = $&off_zero
+alter VAC dc=$off_zero
+resume
+
+* fourth cycle at the estimates
+meas tran on_4 find v(vc_on) at=$&on_read_4
+meas tran off_5 find v(vc_off) at=$&off_read_5
+let on_mid = on_4 - on_3
+let off_mid = off_5 - off_4
+
+* secant through the estimate and the nearer end point
 if abs($on_zero + 6m) < abs($on_zero - 6m)
   let on_final = $on_zero - on_mid*($on_zero + 6m)/(on_mid - $on_low)
 else
   let on_final = $on_zero - on_mid*($on_zero - 6m)/(on_mid - $on_high)
 end
-set on_final = $&on_final
-
-alter VAC dc=$off_zero
-tran 0.1n $to_time 0 0.5n
-meas tran off_a find v(vc_off) at=$from_time
-meas tran off_b find v(vc_off) at=$to_time
-let off_mid = off_b - off_a
 if abs($off_zero + 6m) < abs($off_zero - 6m)
   let off_final = $off_zero - off_mid*($off_zero + 6m)/(off_mid - $off_low)
 else
   let off_final = $off_zero - off_mid*($off_zero - 6m)/(off_mid - $off_high)
 end
-set off_final = $&off_final
 
 * drift per cycle at +-6 mV, the path's gain in the bench
 let on_gain = ($on_high - $on_low)/12m
 let off_gain = ($off_high - $off_low)/12m
-let offset_on = 1000*$on_final
-let offset_off = 1000*$off_final
+let offset_on = 1000*on_final
+let offset_off = 1000*off_final
 echo "on_drift_per_mv = $&on_gain"
 echo "off_drift_per_mv = $&off_gain"
 echo "offset_mv = $&offset_on"

@@ -1,11 +1,15 @@
-rectifier: whole tiarect circuit on the bench link, 118 carrier cycles at 50 ohm and 136 at 500 ohm
+rectifier: whole tiarect circuit on the bench link, 118 carrier cycles at 50 ohm, up to 136 at 500 ohm
 .include cells.inc
 .include link.inc
 .include host.inc
 .param rload=50 test_cycle=1000
-* The delay window closes at cycle 116. At 500 ohm the bridge bursts about every 30 to 80 cycles,
-* and its window needs three burst starts.
+
+* run length
+* The delay window closes at cycle 116. At 500 ohm the bridge bursts every 30 to 80 cycles and its
+* measuring window needs three burst starts, so that run ends two cycles after its third.
 .param cycles={rload<100?118:136} tmax=0.4n
+.param burst_starts={rload>=500?3:0}
+.csparam burst_starts={burst_starts} cycle={1/f0} run_end={cycles/f0}
 
 xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 
@@ -31,7 +35,33 @@ xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 
 .control
 set xtrtol=7
-run
+if burst_starts = 0
+  run
+else
+  let seen = 0
+  let last = 0
+  stop when v(xdut.gs) > 0.9
+  run
+  dowhile (seen < burst_starts) & (last < 0.999*run_end)
+    delete all
+    stop when v(xdut.gs) < 0.9
+    resume
+    let last = time[length(time) - 1]
+    let seen = seen + 1
+    if seen < burst_starts
+      delete all
+      stop when v(xdut.gs) > 0.9
+      resume
+      let last = time[length(time) - 1]
+    end
+  end
+  delete all
+  if last < 0.999*run_end
+    let finish = last + 2*cycle
+    stop when time > $&finish
+    resume
+  end
+end
 rusage all
 set wr_singlescale
 set wr_vecnames

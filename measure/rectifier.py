@@ -8,7 +8,7 @@ from measure.waveforms import CYCLE_S, MeasurementError, crossings, crossings_of
 
 COLUMNS = ("vo", "ac1", "ac2", "iac1", "iac2", "iload", "gp1", "gp2", "gs", "ramp_rst", "ictl", "idvdd", "idrv",
            "win_on1", "win_off1", "win_on2", "win_off2")
-RUN_CYCLES = 118
+MIN_RUN_CYCLES = 64
 CLOSING_CYCLES = 32
 DELAY_CYCLES = (100, 116)
 MATCH_S = 30e-9
@@ -26,10 +26,14 @@ def logic_edges(wave, name, direction):
 
 
 def closing_window(wave):
-    """The last 32 carrier cycles of a run that reaches past the delay window, where ripple is read."""
+    """The last 32 carrier cycles of the run, where ripple is read.
+
+    The run's length is the deck's: 118 cycles at 50 ohm, and at 500 ohm two cycles past the third
+    burst start. A run shorter than twice the window is a cut run.
+    """
     time = wave["time"]
-    if time[-1] < RUN_CYCLES * CYCLE_S * 0.999:
-        raise MeasurementError(f"the run ends at {time[-1] * 1e6:.3f} us, before cycle {RUN_CYCLES}")
+    if time[-1] < MIN_RUN_CYCLES * CYCLE_S:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e6:.3f} us, before cycle {MIN_RUN_CYCLES}")
     return time[-1] - CLOSING_CYCLES * CYCLE_S, time[-1]
 
 
@@ -119,10 +123,13 @@ def edge_delays(wave, side, turn_on, cycles=DELAY_CYCLES):
 
     A delay is t(GP crosses V_O/2) less t(AC crosses V_O in the same sense: rising for a turn-on, falling
     for a turn-off). Every AC crossing with GS low needs its GP edge within MATCH_S, and every GP edge
-    needs its AC crossing; either one alone gives nan, so a stuck gate or a runt fails the figure.
+    needs its AC crossing; either one alone gives nan, so a stuck gate or a runt fails the figure. A
+    run that ends inside the window gives nan too.
     """
     time, vo = wave["time"], wave["vo"]
     start, stop = (cycle * CYCLE_S for cycle in cycles)
+    if time[-1] < stop:
+        return [float("nan")]
     direction = +1 if turn_on else -1
     node = node_crossings(time, wave[f"ac{side}"] - vo, direction)
     gate = logic_edges(wave, f"gp{side}", -direction)

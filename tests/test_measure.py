@@ -142,11 +142,16 @@ def test_ripple_reports_both_extremes_in_either_order():
             assert (low, high) == (pytest.approx(1.3), pytest.approx(1.82))
 
 
-def test_run_that_stops_before_the_delay_window_ends_fails():
+def test_cut_run_fails():
     with pytest.raises(MeasurementError):
-        rectifier.ripple(rectifier_wave(cycles=116))
-    low, high = rectifier.ripple(rectifier_wave(cycles=118))
+        rectifier.ripple(rectifier_wave(cycles=60))
+    low, high = rectifier.ripple(rectifier_wave(cycles=70))
     assert (low, high) == (pytest.approx(1.8), pytest.approx(1.8))
+
+
+def test_run_that_ends_before_the_delay_window_closes_has_no_delay_figure():
+    on, off = rectifier.delays(rectifier_wave(cycles=110))
+    assert len(on) == 2 and len(off) == 2 and np.all(np.isnan(on + off))
 
 
 def test_window_is_the_last_two_whole_periods():
