@@ -50,10 +50,10 @@ def skipped(wave, start, stop):
 
 
 def burst_starts(wave, edges):
-    """The first fall of GS (0X to 1X) in each PWM period that has one."""
+    """The first fall of GS (0X to 1X) in each PWM period that has one, the last one open to the run's end."""
     falls = logic_edges(wave, "gs", -1)
     found = []
-    for start, stop in zip(edges[:-1], edges[1:]):
+    for start, stop in zip(edges, list(edges[1:]) + [np.inf]):
         inside = falls[(falls >= start) & (falls < stop)]
         if len(inside):
             found.append(inside[0])

@@ -178,12 +178,22 @@ def test_unequal_last_periods_set_efficiency_and_drift():
 def test_skipping_window_runs_from_burst_start_to_burst_start():
     wave = skipping_wave()
     start, stop, _ = rectifier.pwm_window(wave)
+    assert (start / CYCLE_S, stop / CYCLE_S) == (pytest.approx(80.3, abs=0.01), pytest.approx(160.3, abs=0.01))
+    # the bursts of periods 5 and 7 fall inside, 3 nJ and 4 nJ
+    delivered = 0.09 * (stop - start)
+    found = rectifier.figures(wave)
+    assert figure(found, "pce_pct") == [pytest.approx(100 * delivered / 7e-9, rel=2e-3)]
+    assert figure(found, "gs_sets_max") == [1]
+
+
+def test_skipping_run_that_ends_after_its_third_burst_start():
+    # the run stops two cycles into the burst of period 7, before the next ramp reset
+    wave = skipping_wave(cycles=16 * 7 + 2.3)
+    start, stop, _ = rectifier.pwm_window(wave)
     assert (start / CYCLE_S, stop / CYCLE_S) == (pytest.approx(32.3, abs=0.01), pytest.approx(112.3, abs=0.01))
-    # the bursts of periods 2 and 5 fall inside, 2 nJ and 3 nJ
     delivered = 0.09 * (stop - start)
     found = rectifier.figures(wave)
     assert figure(found, "pce_pct") == [pytest.approx(100 * delivered / 5e-9, rel=2e-3)]
-    assert figure(found, "gs_sets_max") == [1]
 
 
 def test_skipping_with_too_few_bursts_fails():
