@@ -673,3 +673,77 @@ figure by flipping edges into the early mode, and the new network moves it a lit
 60-minute bound, so CI would not fit its 120 minutes. The delay rows therefore need either a
 turn-off that does not graze V_O (the gate kick taken out of the node the off-sampler reads) or a
 cheaper whole-circuit run, and the row stays listed.
+
+## CI schedule and run time, fourth cut
+
+A CI run of commit 5f6e511 did not finish within its 120 minutes, against 101 minutes for the
+clean-clone run A of 9ba69d9 here. The schedule of run A explains most of its length. signoff
+starts runs in the order of the specification's rows, so the six rectifier runs take six of the
+eight slots first, the 60 offset samples of halfside_dc then hold the other two for 26 minutes, and
+only then do the three testmode runs start. The last testmode run ended 78 minutes in. The faults
+took another 11.5 minutes, because the pm_pwm fault runs the model bench at three corners on two
+slots, and the halfside configuration 11 minutes. With nine long runs and eight slots, the third
+testmode run always waits for the first rectifier run to end, so the critical path is the
+shortest rectifier run plus a testmode run of about 47 minutes.
+
+The changes below shorten that path without touching a measuring window that a row reads.
+
+| change | what it costs or saves |
+|---|---|
+| rectifier at 50 ohm runs 118 cycles, not 136 | The delay window (cycles 100 to 116) is unchanged. Run A's three 50 ohm runs measured on their first 118 cycles give the same delays, ripple extremes within 4 mV, PCE within 0.11 points and V_O drift within 14 mV of the 136-cycle window (the window is now cycles 84 to 116). |
+| rectifier at 500 ohm stops two cycles after its third burst start | The deck pauses on GS edges (`stop when`, `resume`) and counts burst starts, so its window is the same three-burst window as before. In a fast-corner run (`signoff sim signoff/tiarect.toml rectifier --corner fast --at rload=500`, schematic) it ended at cycle 85 after 13.9 minutes, with the window of run A (cycles 3.6 to 83.0) and PCE 79.44 % (run A 79.4 %). |
+| halfside_dc in one transient | The input steps at cycle boundaries of one four-cycle transient instead of four transients of two cycles, 27 to 40 s a sample instead of 53 to 90 s. See the next section. |
+| model_charge and model_control at reltol 1e-3 | Charges and energies of model_charge at tt lie within 0.05 % of the 1e-4 run, in 116 s instead of 235 s, and the model bench took 4.2 minutes beside five other runs, against 6 in run A. |
+| testmode bound 80 minutes, not 60 | A loaded machine no longer cuts the 51-minute run. |
+
+Two things were tried and dropped. KLU still fails the whole circuit's operating point at slow and
+fast, for every load and for testmode. It fails with no nodesets at all and with nodesets at the
+sparse solution, and none of pivrel, pivtol, gminsteps, noopiter, nodedamping, gshunt, gminfactor
+or itl1 and itl2 made it converge at both corners (source stepping stalls at 50 % of the supplies
+by itself). Where KLU reaches an operating point (tt at every load), six-cycle runs agree with the
+sparse solver within 1.4 mV and 0.11 ns and the transient costs 13 to 16 % less. A maximum step
+of 1 ns in model_charge saved only 17 % and moved the charges by 0.7 %.
+
+The model's PWM margin at 500 ohm proved sensitive to small changes of its parameters. With the
+block benches at reltol 1e-3 every parameter moved by less than 0.05 %, yet pwm_pm_deg went from
+61.9 to 74.3 degrees at tt, 60.1 to 58.9 at slow and 65.7 to 59.0 at fast (`signoff sim
+signoff/tiarect.toml model --corner C`). At 500 ohm the loop skips periods, and the injected 10 mV
+beats with the burst pattern, so the figure resolves only to several degrees. The 50 ohm margin
+moved by under 0.6 degrees.
+
+## Offset bench in one transient
+
+halfside_dc used to run four transients of two carrier cycles, at -6 and +6 mV and once more at
+each path's linear estimate, each with its own operating point and settling cycle. It now runs one
+four-cycle transient and changes the input where the run is paused. Each path sees the input only
+at its own sample (the on-sample as GP falls, 20 ns into a cycle, the off-sample 3 ns after GP
+rises), so an input for the on path is applied 10 ns after the off-sample and one for the off path
+10 ns after the on-sample, and each amplifier has 65 ns to settle before its window. With 15 ns a
+12 mV step moved the result by 0.12 mV. The interpolation is unchanged.
+
+At the block benches' tolerance (reltol 1e-4, trtol 7) the figure depends on how the window edges
+are stepped. At constant input the estimate of tt sample 1 moved by up to 0.4 mV from cycle to
+cycle, where at trtol 1 or reltol 2e-5 it held within 0.03 mV, so a figure carries up to about
+1.2 mV of step error. Both decks at trtol 1 agree within 0.03 mV on seven tt samples and within
+0.2 mV on one slow and one fast sample, where the bias still settles slightly after cycle 2. The
+bench keeps the default trtol, because trtol 1 costs half as much again, and the offset row misses
+by far more than that error.
+
+The extracted half side does not settle in one cycle. At constant input its estimates keep moving
+(tt sample 1: on 19.0, 18.0, 18.0, 17.8 and 17.9 mV, off -17.2, -16.3, -15.6, -15.2 and -14.8 mV
+in cycles 1 to 5), because the cascode bias VBNC of both error amplifiers sags by 41 to 69 mV
+from cycle 2 to cycle 5 against 16 mV on the schematic, and the off amplifier's folding nodes
+follow it down. The extra gate capacitance of the drawn cascode switches is the likely load. So
+the extracted figures are not settled offsets either way, and the new deck's extracted off figures
+lie about 1 mV from the old deck's.
+
+## Readout kick at FREEZE
+
+In run A the readout of VC_ON1 at tt read -5.41 mV. VC_ON1 fell by 7.0 mV within half a cycle of
+FREEZE (6.0 mV at slow), because READ_EN came with FREEZE and the mux then connected VC_ON1 to a
+discharged MUX_OUT, about 6 fF against its 1 pF. The later steps share charge between channels in
+the same ratio (+1.2, -1.4 and +2.9 mV at tt for steps of about 0.4 V). READ_EN now rises with
+FORCE_1X, at the start of the forced phase, so the mux takes its charge from VC_ON1 while the
+on-loop can still replace it. In `signoff sim signoff/tiarect.toml testmode --corner tt`
+(schematic) the four readouts are -3.31, +1.36, -1.36 and +2.82 mV. The -3.31 mV is the kick of
+FREEZE itself, 3.1 mV within 0.2 cycles.
