@@ -158,7 +158,9 @@ review of the plan added cases R1 to R5 at the end.
        voltage, a 12 mV error from the held value reads as 2 mV.
      - medium
      - The readout is compared with each control voltage as FREEZE rises, before any step. The
-       mux breaks before it makes, and its kick on 1 pF is 2.8 to 3.3 mV.
+       mux breaks before it makes, and its kick on 1 pF is 2.8 to 3.3 mV. Its first connection,
+       to a discharged output at FREEZE, took 7 mV from VC_ON1 at tt, so READ_EN now rises at the
+       start of the forced phase, while the on-loop can replace the charge.
      - testmode readout_error_mv; benches/readout_mux.sp; tests/test_measure.py checks the
        reference is taken before the kick
 
@@ -190,7 +192,8 @@ revised plan.
        at once than cores.
      - run times, points a cycle and rejected share per corner in doc/design_notes.md. KLU was
        later dropped again for D6, and the relative tolerance loosened to 5e-3. Still about three
-       times over budget (whole_circuit_runtime in signoff/pending)
+       times over budget (whole_circuit_runtime in signoff/pending). The 50 ohm runs now stop at
+       cycle 118 and the 500 ohm runs two cycles after their third burst start.
    * - D2
      - The error amplifier's cascode-gate window switches were NMOS and could not pass the 1.2 V
        cascode bias, so the output cascode stayed in triode through the window, VC_ON stuck near
