@@ -40,8 +40,9 @@ and flow/ takes the mode controller through the stock OpenROAD flow for ihp-sg13
 The figures below come from `.ci/run` on a clean clone of commit 9ba69d9 with an empty HOME (run A),
 which runs `signoff run` on signoff/tiarect.toml and signoff/halfside.toml with eight simulations
 at once. Every block is simulated from its schematic with the kit's junction areas and estimated
-wire loads, unless a row says extracted. Whole-circuit figures come from the rectifier bench (136
-carrier cycles) and the testmode bench (170 cycles) on the bench link described in
+wire loads, unless a row says extracted. Whole-circuit figures come from the rectifier bench (118
+carrier cycles at 50 ohm, and at 500 ohm until two cycles after the third burst start) and the
+testmode bench (170 cycles) on the bench link described in
 doc/datasheet.md, model figures from the averaged model with its parameters from block runs at
 the same corner. The run took 101 minutes. It ended SIGNOFF FAIL for signoff/tiarect.toml only because eleven rows of
 the pending list had been met and were still listed, which signoff counts as a failure, and SIGNOFF
@@ -70,9 +71,9 @@ that failed in that run.
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | met |
 | routed violations, worst slack at slow and fast | 0, at least 0 ns | 0, +0.11 ns | | | met |
 
-At 500 ohm each burst lifts V_O by about 30 mV and the loop then skips periods, so the 136-cycle
-runs hold three burst starts and their measuring window begins with the first burst after the
-start (cycle 4 at tt and fast, 19.5 at slow). The residual off-delay settles where AC only grazes
+At 500 ohm each burst lifts V_O by about 30 mV and the loop then skips periods, so the run goes on
+until its third burst start and its measuring window begins with the first burst after the start
+(cycle 4 at tt and fast, 19.5 at slow). The residual off-delay settles where AC only grazes
 V_O just before GP rises, and the gate's kick then lifts AC by about 12 mV, so the measured delay
 of an edge jumps between about +0.6 and -1.5 ns for sub-millivolt differences. The looser
 relative tolerance of the whole-circuit decks (5e-3, for run time) pushes more edges into the early
