@@ -747,3 +747,34 @@ FORCE_1X, at the start of the forced phase, so the mux takes its charge from VC_
 on-loop can still replace it. In `signoff sim signoff/tiarect.toml testmode --corner tt`
 (schematic) the four readouts are -3.31, +1.36, -1.36 and +2.82 mV. The -3.31 mV is the kick of
 FREEZE itself, 3.1 mV within 0.2 cycles.
+
+## Control-voltage droop after FREEZE at fast
+
+At the fast corner forced 1X lifts V_O to 2.0 V, and the on-loop, out of range there, winds VC_ON
+up to about 1.71 V. After FREEZE the PWM loop brings V_O back to 1.77 V by shunting, and VC_ON fell
+with it by more than 200 mV in run A, so the readout missed by up to 183 mV. VC_OFF (0.48 V) held.
+
+The leak is XMPCR, the PMOS output cascode of error_amp, whose own well is tied to its source TOPR.
+While a half side sleeps (AWAKE low in every shunt stretch) the folding sinks and the top mirror are
+off, and XMPCD pulls TOPR down to 0.68 to 0.93 V at fast, against 1.33 to 1.56 V awake. A VC more
+than about 0.5 V above TOPR forward-biases XMPCR's drain-to-well junction, and C_C drains through
+the well, TOPR and XMPCD. A block bench (error_amp with its follower, mux and buffer as loads,
+windows shut, side asleep, V_O 1.77 V, fast, schematic) shows 0.8, 11.7, 42.6 and 141 nA out of VC
+at VC = 1.3, 1.5, 1.6 and 1.7 V, about 90 % of it through the well, and under 0.1 nA in every other
+terminal on VC. With the side awake XMPCR carries 0.15 nA at 1.7 V. In normal operation the same
+path acts in every shunt stretch, but at fast it reaches 1 nA only at VC = 1.30 to 1.40 V, and VC_ON
+stays at 1.01 to 1.12 V at 50 ohm, so it costs at most 0.05 mV a stretch.
+
+Tying the wells of XMPCL, XMPCR and XMPCD to VO_CTL removes the leak without a new device. On a
+scratch copy the asleep droop from 1.71 V fell from -183, -81 and -21 mV to -9.2, -8.2 and -7.1 mV
+(fast, tt, slow), halfside_tran at fast still settles (on-delay 0.869 ns, off-delay 1.269 ns), and
+the offset sigma of 40 fast samples moved from 6.05 to 5.95 mV. Two whole-circuit testmode runs at
+fast gave readouts of -5.08, +1.35, +6.01 and +2.75 mV with the change, against -66 and -178 mV
+without. So the row would still miss at fast by about 1 mV. What remains comes from VC being wound
+up near V_O, where it follows V_O by about 4 % through capacitance, mostly into the follower's input,
+and where the buffer reads 18 mV high on VC_ON2 60 to 70 mV below V_O. The body effect also costs
+the cascodes: TOPR rises by 0.12 to 0.14 V, leaving the top mirror only 24 to 33 mV above
+saturation, and the gain falls from 81 to 77 dB. The change is not made yet, because it also
+changes three well nets of the drawn half side and needs a longer XMCP to win the mirror's headroom
+back. The cause that has to go is the windup itself, which belongs with the comparator's on-offset
+range (comparator_range in signoff/pending).
