@@ -37,39 +37,38 @@ and flow/ takes the mode controller through the stock OpenROAD flow for ihp-sg13
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 9ba69d9 with an empty HOME (run A),
-which runs `signoff run` on signoff/tiarect.toml and signoff/halfside.toml with eight simulations
-at once. Every block is simulated from its schematic with the kit's junction areas and estimated
-wire loads, unless a row says extracted. Whole-circuit figures come from the rectifier bench (118
+The figures below come from `.ci/run` on a clean clone of commit a45b4e2 with an empty HOME (run B),
+which runs `signoff run` on signoff/tiarect.toml and signoff/halfside.toml. A start-up run took one
+core throughout, so run B gave signoff seven simulations at once instead of eight. Every block is
+simulated from its schematic with the kit's junction areas and estimated wire loads, unless a row
+says extracted. Whole-circuit figures come from the rectifier bench (118
 carrier cycles at 50 ohm, and at 500 ohm until two cycles after the third burst start) and the
-testmode bench (170 cycles) on the bench link described in
-doc/datasheet.md, model figures from the averaged model with its parameters from block runs at
-the same corner. The run took 101 minutes. It ended SIGNOFF FAIL for signoff/tiarect.toml only because eleven rows of
-the pending list had been met and were still listed, which signoff counts as a failure, and SIGNOFF
-OPEN for signoff/halfside.toml. Those rows were then removed, so the list holds exactly the rows
-that failed in that run.
+testmode bench (170 cycles) on the bench link described in doc/datasheet.md, model figures from the
+averaged model with its parameters from block runs at the same corner. The run took 93 minutes and
+ended SIGNOFF OPEN for both configurations. Later commits change only documents and the reasons in
+signoff/pending.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| V_O with ripple, 50 ohm | 1.746 to 1.854 V | 1.795 to 1.822 V | 1.790 to 1.824 V | 1.758 to 1.793 V | met |
-| V_O with ripple, 500 ohm | 1.746 to 1.854 V | 1.794 to 1.827 V | 1.803 to 1.831 V | 1.802 to 1.819 V | met |
-| mean V_O, 50 and 500 ohm | 1.746 to 1.854 V | 1.809, 1.814 V | 1.808, 1.817 V | 1.778, 1.811 V | met |
+| V_O with ripple, 50 ohm | 1.746 to 1.854 V | 1.795 to 1.822 V | 1.790 to 1.824 V | 1.758 to 1.797 V | met |
+| V_O with ripple, 500 ohm | 1.746 to 1.854 V | 1.794 to 1.811 V | 1.803 to 1.819 V | 1.800 to 1.817 V | met |
+| mean V_O, 50 and 500 ohm | 1.746 to 1.854 V | 1.810, 1.814 V | 1.814, 1.817 V | 1.779, 1.811 V | met |
 | PCE at 500 ohm | at least 72 % | 80.4 % | 83.5 % | 79.4 % | met |
 | PCE at 50 ohm (stretch) | at least 88 % | 93.9 % | | | met |
 | residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.11 to +0.62 ns | +0.42 to +0.59 ns | +0.20 to +0.64 ns | met |
 | residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | -2.13 to +1.28 ns | -1.73 to +0.95 ns | +0.72 to +1.37 ns | missed at tt |
-| sampler and amplifier offset, 20 samples | within 8 mV | -13.1 to +11.1 mV | -12.0 to +10.5 mV | -14.1 to +11.9 mV | missed |
-| the same, extracted, 20 samples | within 8 mV | -28.2 to +32.6 mV | -26.7 to +32.0 mV | -30.2 to +32.9 mV | missed |
-| readout error after each step | within 5 mV | -5.41 to +2.86 mV | -4.02 to +1.78 mV | -183 to +1.87 mV | missed at tt and fast |
+| sampler and amplifier offset, 20 samples | within 8 mV | -13.2 to +11.0 mV | -12.1 to +10.5 mV | -14.1 to +11.9 mV | missed |
+| the same, extracted, 20 samples | within 8 mV | -27.6 to +31.7 mV | -26.1 to +31.7 mV | -29.2 to +31.7 mV | missed |
+| readout error after each step | within 5 mV | -3.31 to +2.82 mV | -2.71 to +1.94 mV | -178 to +1.86 mV | missed at fast |
 | pwm_ea phase margin in its network | at least 60 deg | 78.7 deg | 81.1 deg | 75.7 deg | met |
-| PWM loop phase margin, model | at least 50 deg | 61.9 deg | 60.1 deg | 65.7 deg | met |
-| model PCE less transistor PCE, 200 ohm | within 3 pp | +2.25 pp | +2.17 pp | +1.42 pp | met |
+| PWM loop phase margin, model | at least 50 deg | 74.3 deg | 58.9 deg | 59.0 deg | met |
+| model PCE less transistor PCE, 200 ohm | within 3 pp | +2.26 pp | +2.18 pp | +2.73 pp | met |
 | control current, 50 and 500 ohm | at most 500 uA | 216, 115 uA | | | met |
 | readout buffer phase margin | at least 60 deg | 70.5 deg | 73.2 deg | 67.4 deg | met |
 | bias start-up | at most 15 us | 6.5 us | 7.1 us | 5.9 us | met |
 | start-up threshold | 1.0 to 1.4 V | 1.208 V | 1.285 V | 1.136 V | met |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | met |
-| routed violations, worst slack at slow and fast | 0, at least 0 ns | 0, +0.11 ns | | | met |
+| routed violations, worst slack at slow and fast | 0, at least 0 ns | 0, +0.10 ns | | | met |
 
 At 500 ohm each burst lifts V_O by about 30 mV and the loop then skips periods, so the run goes on
 until its third burst start and its measuring window begins with the first burst after the start
@@ -78,8 +77,13 @@ V_O just before GP rises, and the gate's kick then lifts AC by about 12 mV, so t
 of an edge jumps between about +0.6 and -1.5 ns for sub-millivolt differences. The looser
 relative tolerance of the whole-circuit decks (5e-3, for run time) pushes more edges into the early
 mode: a reference run at 2e-3 gave -1.88 to +1.40 ns at tt (doc/design_notes.md, Off-delay near
-zero current). The half side is drawn, clean in DRC and LVS, but its extracted offset
-misses the row, so the whole-circuit benches still simulate its schematic.
+zero current). At the fast corner forced 1X lifts V_O to 2.0 V and winds VC_ON up to about
+1.71 V, and while the half sides sleep after FREEZE the error amplifier's output cascode leaks it
+down through its drain-to-well junction, so the readout of VC_ON misses there (doc/design_notes.md,
+Control-voltage droop after FREEZE at fast). The model's PWM margin and its PCE at 200 ohm moved
+by up to 12 degrees and 1.3 points with block parameters that changed by under 0.05 %, so those
+figures resolve only to that much. The half side is drawn, clean in DRC and LVS, but its extracted
+offset misses the row, so the whole-circuit benches still simulate its schematic.
 
 ## Set-up and commands
 

@@ -57,7 +57,7 @@ drive, 1.854 V).
 
 ## Characteristics
 
-Every figure comes from `.ci/run` on a clean clone of commit 9ba69d9 (run A), with every block
+Every figure comes from `.ci/run` on a clean clone of commit a45b4e2 (run B), with every block
 simulated from its schematic unless the column says extracted, and model figures from the averaged
 model with its parameters from block runs at the same corner. The whole circuit has not been
 simulated with the extracted half side yet, so the extracted column holds only the half side's own
@@ -65,34 +65,34 @@ bench. Blank cells were not run.
 
 | figure | condition | slow | typical | fast | extracted | unit |
 |---|---|---|---|---|---|---|
-| V_O, ripple included | 50 ohm, last 32 cycles | 1.790 to 1.824 | 1.795 to 1.822 | 1.758 to 1.793 | | V |
-| V_O, ripple included | 500 ohm, last 32 cycles | 1.803 to 1.831 | 1.794 to 1.827 | 1.802 to 1.819 | | V |
-| mean V_O | 50 ohm, last two PWM periods | 1.808 | 1.809 | 1.778 | | V |
+| V_O, ripple included | 50 ohm, last 32 cycles | 1.790 to 1.824 | 1.795 to 1.822 | 1.758 to 1.797 | | V |
+| V_O, ripple included | 500 ohm, last 32 cycles | 1.803 to 1.819 | 1.794 to 1.811 | 1.800 to 1.817 | | V |
+| mean V_O | 50 ohm, last two PWM periods | 1.814 | 1.810 | 1.779 | | V |
 | mean V_O | 500 ohm, burst to burst | 1.817 | 1.814 | 1.811 | | V |
-| PCE | 50 ohm | 94.2 | 93.9 | 92.8 | | % |
+| PCE | 50 ohm | 94.3 | 93.9 | 92.8 | | % |
 | PCE | 200 ohm | 90.7 | 90.4 | 88.1 | | % |
 | PCE | 500 ohm, burst to burst | 83.5 | 80.4 | 79.4 | | % |
-| VCR | 50 ohm | 92.1 | 91.4 | 90.7 | | % |
+| VCR | 50 ohm | 92.4 | 91.4 | 90.7 | | % |
 | residual on-delay | 50 ohm, cycles 100 to 116 | +0.42 to +0.59 | +0.11 to +0.62 | +0.20 to +0.64 | | ns |
 | residual off-delay | 50 ohm, cycles 100 to 116 | -1.73 to +0.95 | -2.13 to +1.28 | +0.72 to +1.37 | | ns |
-| control current | 50 ohm, VO_CTL and DVDD | 177 | 216 | 247 | | uA |
+| control current | 50 ohm, VO_CTL and DVDD | 177 | 216 | 252 | | uA |
 | control current | 500 ohm | 96 | 115 | 148 | | uA |
-| PMOS gate-drive current | 50 ohm | 534 | 532 | 467 | | uA |
-| path offset, 20 samples | halfside_dc | -12.0 to +10.5 | -13.1 to +11.1 | -14.1 to +11.9 | -30.2 to +32.9 over the three corners | mV |
-| readout error, 2 us after a step | 10 pF and 1 Mohm | -4.02 to +1.78 | -5.41 to +2.86 | -183 to +1.87 | | mV |
-| highest V_O in forced 1X | test mode, 50 ohm | 1.862 | 1.939 | 2.018 | | V |
+| PMOS gate-drive current | 50 ohm | 546 | 533 | 482 | | uA |
+| path offset, 20 samples | halfside_dc | -12.1 to +10.5 | -13.2 to +11.0 | -14.1 to +11.9 | -29.2 to +31.7 over the three corners | mV |
+| readout error, 2 us after a step | 10 pF and 1 Mohm | -2.71 to +1.94 | -3.31 to +2.82 | -178 to +1.86 | | mV |
+| highest V_O in forced 1X | test mode, 50 ohm | 1.861 | 1.939 | 2.018 | | V |
 | pwm_ea phase margin in its network | | 81.1 | 78.7 | 75.7 | | deg |
-| PWM loop phase margin | model, lower of 50 and 500 ohm | 60.1 | 61.9 | 65.7 | | deg |
-| V_O dip and recovery, 500 to 50 ohm | model | 115, 96 | 131, 79 | 153, 81 | | mV, us |
-| V_O dip and recovery, k 0.2 to 0.1 | model, 100 ohm | 28, 54 | 33, 52 | 38, 48 | | mV, us |
-| model PCE less transistor PCE | 200 ohm | +2.17 | +2.25 | +1.42 | | pp |
+| PWM loop phase margin | model, lower of 50 and 500 ohm | 58.9 | 74.3 | 59.0 | | deg |
+| V_O dip and recovery, 500 to 50 ohm | model | 119, 98 | 132, 78 | 148, 96 | | mV, us |
+| V_O dip and recovery, k 0.2 to 0.1 | model, 100 ohm | 28, 54 | 32, 51 | 36, 47 | | mV, us |
+| model PCE less transistor PCE | 200 ohm | +2.18 | +2.26 | +2.73 | | pp |
 | readout buffer phase margin | mux, 10 pF, 1 Mohm | 73.2 | 70.5 | 67.4 | | deg |
 | STU threshold | V_O rising | 1.285 | 1.208 | 1.136 | | V |
 | bias start-up | after a 10 us ramp of V_O | 7.1 | 6.5 | 5.9 | | us |
-| mode controller | worst setup and hold slack at 10 MHz, 5 % derate | +0.99 hold | | +0.11 hold | | ns |
+| mode controller | worst setup and hold slack at 10 MHz, 5 % derate | +0.92 hold | | +0.10 hold | | ns |
 
 The specification's rows that these figures miss (the off-delay at tt, the offset, the readout at
-tt and fast) are listed with their causes in the project's open items.
+fast) are listed with their causes in the project's open items.
 
 ## Operation
 
@@ -152,7 +152,7 @@ RST_N from V_O as a host would.
 
 ## Main curves
 
-The curves are drawn by `make plots` from the typical-corner runs of run A, schematic, and the
+The curves are drawn by `make plots` from the typical-corner runs of run B, schematic, and the
 drawn half side by `layout/snapshot.py` after `make layout`.
 
 ![mean V_O and PCE against R_L](img/load_sweep.png)
@@ -181,13 +181,13 @@ at 100 ohm.
 
 ![readout sequence](img/readout.png)
 
-The test mode's readout. TEST rises at cycle 4, FREEZE rises after 100 forced cycles, and each
-grey line is a read, 2 us after a mux step.
+The test mode's readout. TEST rises at cycle 4, and READ_OUT follows VC_ON1 through the 100
+forced cycles. FREEZE then rises, and each grey line is a read, 2 us after a mux step.
 
 ![drawn half side](img/halfside_layout.png)
 
 The drawn half side (115,708 um2), with the hold capacitors in common-centroid squares and the
 input pairs interdigitated.
 
-The start-up from V_O = 0 is built as `make startup-zero` but has not been run through yet, so
-its curve is missing.
+The start-up from V_O = 0 is built as `make startup-zero`, but its one run so far was stopped by
+its 180-minute bound before it wrote its waveforms, so its curve is missing.
