@@ -711,6 +711,39 @@ signoff/tiarect.toml model --corner C`). At 500 ohm the loop skips periods, and 
 beats with the burst pattern, so the figure resolves only to several degrees. The 50 ohm margin
 moved by under 0.6 degrees.
 
+Run B (`.ci/run` on a clean clone of commit a45b4e2, schematic) gave signoff seven slots, because
+`make startup-zero` held the eighth core. It took 93 minutes: 79 for the tiarect specification
+table, 6.5 for its faults and 7 for the halfside configuration. The testmode runs started 23.5
+minutes in, held back by the offset samples in the one free slot. On eight slots the samples
+finish in about 13 minutes and the testmode runs start with the fast 500 ohm run's end at about 16
+minutes. Each run's analysis time in run B:
+
+| run | analysis time | cycles | accepted points a cycle | rejected |
+|---|---|---|---|---|
+| rectifier, tt, 50 ohm | 38.5 min | 118 | 399 | 6.2 % |
+| rectifier, slow, 50 ohm | 37.8 min | 118 | 399 | 6.6 % |
+| rectifier, fast, 50 ohm | 34.6 min | 118 | 394 | 5.3 % |
+| rectifier, tt, 500 ohm | 23.0 min | 119 | 374 | 1.1 % |
+| rectifier, slow, 500 ohm | 22.9 min | 118 | 374 | 1.2 % |
+| rectifier, fast, 500 ohm | 16.0 min | 85 | 374 | 1.1 % |
+| testmode, tt | 54.4 min | 170 | 400 | 6.2 % |
+| testmode, slow | 55.9 min | 170 | 401 | 6.6 % |
+| testmode, fast | 52.4 min | 170 | 399 | 5.4 % |
+| model_check transistor run, tt / slow / fast | 17.1 / 16.9 / 17.5 min | 72 | | |
+| halfside_dc sample, schematic / extracted | 29 / 43 s | 4 | | |
+
+The testmode runs took 5 to 12 % longer than in run A for the same iterations, and so did the other
+whole-circuit runs per cycle, so the machine itself ran slower. All of CI used about 500
+CPU-minutes. The whole-circuit runs still cost two to four times the 15-minute budget, and the
+testmode run, fixed at 170 cycles by the test sequence, sets the length of CI.
+
+The model's PCE at 200 ohm moved as its PWM margin did. At fast it went from 89.49 to 90.80 %
+with the same transistor PCE, so model_pce went from +1.42 to +2.73 points.
+
+`make startup-zero` (slow corner, 50 ohm, from V_O = 0) ran for its full 180-minute bound, on one
+thread beside other simulations for most of it, and was stopped before it wrote its waveforms. Its
+deck gives no progress on the way, so how far it got is not known.
+
 ## Offset bench in one transient
 
 halfside_dc used to run four transients of two carrier cycles, at -6 and +6 mV and once more at
