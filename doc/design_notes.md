@@ -715,8 +715,9 @@ Run B (`.ci/run` on a clean clone of commit a45b4e2, schematic) gave signoff sev
 `make startup-zero` held the eighth core. It took 93 minutes: 79 for the tiarect specification
 table, 6.5 for its faults and 7 for the halfside configuration. The testmode runs started 23.5
 minutes in, held back by the offset samples in the one free slot. On eight slots the samples
-finish in about 13 minutes and the testmode runs start with the fast 500 ohm run's end at about 16
-minutes. Each run's analysis time in run B:
+would finish in about 13 minutes and the testmode runs would start with the fast 500 ohm run's end
+at about 16 minutes, which puts CI near 85 minutes (an estimate from run B's run times, not a run).
+Each run's analysis time in run B:
 
 | run | analysis time | cycles | accepted points a cycle | rejected |
 |---|---|---|---|---|
