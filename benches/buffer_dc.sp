@@ -13,15 +13,16 @@ RRMP RMP 0 1
 REA EA 0 1
 RPWM PWM 0 1
 
-VC1 VC_ON1 0 0.6
+* full-range steps for the transient, 1.1 V up at 1 us and down at 3.5 us
+VC1 VC_ON1 0 DC 0.6 PWL(0 0.1 1u 0.1 1.001u 1.2 3.5u 1.2 3.501u 0.1 6u 0.1 6.001u 0.6)
 VC2 VC_OFF1 0 0.3
 VC3 VC_ON2 0 0.6
 VC4 VC_OFF2 0 0.9
 RSEL0 SEL0 0 100
 RSEL1 SEL1 0 100
 
-* EN stays high for the sweep, then falls at 6 us in the transient
-VEN ENSRC 0 PWL(0 {vdd} 6u {vdd} 6.001u 0)
+* EN stays high for the sweep, then falls at 10 us in the transient
+VEN ENSRC 0 PWL(0 {vdd} 10u {vdd} 10.001u 0)
 REN ENSRC EN 100
 XMUX VC_ON1 VC_OFF1 VC_ON2 VC_OFF2 SEL0 SEL1 EN MUXOUT VO_BUF 0 readout_mux
 XDUT MUXOUT EN IB_BUF READ_OUT VO_BUF 0 readout_buffer
@@ -38,13 +39,17 @@ meas dc err_low_mv find err at=0.1
 meas dc err_mid_mv find err at=0.65
 meas dc err_high_mv find err at=1.2
 
-* supply current on and off, from a transient
-tran 10n 12u
-meas tran supply_on avg i(VBUFSUP) from=4u to=6u
-meas tran supply_off avg i(VBUFSUP) from=10u to=12u
-meas tran out_off_v find v(READ_OUT) at=12u
+* settling 1.5 us after each step, then supply current on and off
+tran 10n 16u
+meas tran settle_up find v(READ_OUT) at=2.5u
+meas tran settle_down find v(READ_OUT) at=5u
+meas tran supply_on avg i(VBUFSUP) from=8u to=10u
+meas tran supply_off avg i(VBUFSUP) from=14u to=16u
+meas tran out_off_v find v(READ_OUT) at=16u
+let settle_mv = max(abs(settle_up - 1.2), abs(settle_down - 0.1))*1000
 let on_ua = -supply_on*1e6
 let off_ua = -supply_off*1e6
+echo "buffer_settle_mv = $&settle_mv"
 echo "buffer_on_ua = $&on_ua"
 echo "buffer_off_ua = $&off_ua"
 .endc
