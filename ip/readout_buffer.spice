@@ -20,7 +20,7 @@ XMNI NI NI VSS VSS sg13_hv_nmos w=2u l=2u $ 1 uA from IB
 XMNS NA NI VSS VSS sg13_hv_nmos w=2u l=2u $ copy of XMNI, sink for XMPR1
 XRR VO_CTL NG VSS rppd w=0.5u l=1430u $ 0.7 Mohm, 1 uA at one source-gate voltage
 XMPR1 NA NG VO_CTL VO_CTL sg13_hv_pmos w=4u l=1u $ senses the drop across XRR
-XMPR2 NB NA NG NG sg13_hv_pmos w=8u l=1u $ follower into XRR, own well, leaves the sink 0.15 V at slow
+XMPR2 NB NA NG NG sg13_hv_pmos w=8u l=1u $ follower into XRR, own well, leaves the sink about 0.17 V at slow
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=2u $ 1 uA termination, long for mirror accuracy
 XMNP PB NB VSS VSS sg13_hv_nmos w=2u l=2u m=2 $ 2 uA into the PMOS reference
 XMPB PB PB VO_CTL VO_CTL sg13_hv_pmos w=4u l=2u $ PMOS reference, 2 uA

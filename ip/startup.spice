@@ -26,9 +26,9 @@ XMN3 STU stu_b VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives the STU fan-out in a f
 * 0X enable detector
 * The twin of the STU detector on the lower tap trips near 1.52 V at tt. It needs no reference,
 * because the host's VREF comes from V_O too and is not there at first. VO_LOW blocks 0X.
-* Its trip follows the NMOS threshold and the pull-up current, 1.36 V with fast MOS and slow
-* resistors to 1.68 V with slow MOS and fast resistors, so it is set low enough that the last
-* releases 64 mV under the V_O window.
+* The trip follows the NMOS threshold and the pull-up current, from 1.36 V (fast MOS, slow
+* resistors) to 1.68 V (slow MOS, fast resistors). It is set so that the highest still lies
+* 64 mV under the V_O window.
 XRL2 VO_CTL sense_low VSS rppd w=0.5u l=3900u $ twin of XRL
 XMD2 sense_low tap_low VSS VSS sg13_hv_nmos w=0.5u l=10u $ twin of XMD
 XMP4 low_b sense_low VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=10u $ long, little crossover current near the trip
