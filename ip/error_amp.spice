@@ -19,7 +19,7 @@ XMPB VBP VBP VO_CTL VO_CTL sg13_hv_pmos w=1u l=4u $ PMOS reference diode
 XMBN VBNC VBP VO_CTL VO_CTL sg13_hv_pmos w=2u l=4u $ 1 uA into the NMOS cascode bias
 XMCN VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=18u $ VBNC near 1.35 V, so an empty C_C is pulled up into the output range through the cascode
 XMBC VBPC IB VSS VSS sg13_hv_nmos w=4u l=12u $ 1 uA out of the PMOS cascode bias
-XMCP VBPC VBPC VO_CTL VO_CTL sg13_hv_pmos w=1u l=6u $ VBPC near 0.55 V, output swings to 1.6 V
+XMCP VBPC VBPC VO_CTL VO_CTL sg13_hv_pmos w=1u l=8u $ VBPC near 0.4 V, 0.1 V of headroom for the top mirror
 * The gated cascode gates take their charge from these bias nodes at every window
 * edge, about 0.3 uA on average at 6.78 MHz. The nodes are decoupled and fed with
 * 1 uA each, or they sag and the folding sinks fall into triode.
@@ -41,8 +41,10 @@ XMFR FOLDR IB SFR VSS sg13_hv_nmos w=12u l=12u $ twin of XMFL
 * cascodes, 1.5 uA each at balance
 XMNCL MIRROR VBNC FOLDL VSS sg13_hv_nmos w=2u l=2u $ small gate, long enough for 60 dB
 XMNCR VC GNC FOLDR VSS sg13_hv_nmos w=2u l=2u $ twin of XMNCL
-XMPCL MIRROR VBPC TOPL TOPL sg13_hv_pmos w=2u l=1u $ own well, small gate
-XMPCR VC GPC TOPR TOPR sg13_hv_pmos w=2u l=1u $ twin of XMPCL
+* The PMOS cascode wells sit on VO_CTL. On TOPR, the drain junction of XMPCR opened
+* from VC into the well whenever a sleeping side let TOPR fall, and drained C_C.
+XMPCL MIRROR VBPC TOPL VO_CTL sg13_hv_pmos w=2u l=1u $ small gate
+XMPCR VC GPC TOPR VO_CTL sg13_hv_pmos w=2u l=1u $ twin of XMPCL
 * top mirror
 XMTL TOPL MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=3u $ small gate, settles within a few ns of the window opening
 XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=3u $ twin of XMTL
@@ -51,25 +53,27 @@ XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=3u $ twin of XMTL
 * Outside the window the output branch currents are steered to the rails instead of
 * being cut off, so FOLDR and TOPR stay at their operating points and C_C sees no dead
 * time or charge dump when the window opens.
-XWI WINB WIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
-XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
+* WIN arrives slow from the edge logic over a long wire, so it only drives the local
+* buffer. Each cascode gate is a plain inverter of WINB or WINT between its bias line and
+* a rail. A switch that overlaps another for the length of an edge shorts the bias line
+* to the rail and puts the overlap's charge on C_C, which moved the drawn offsets by
+* tens of mV. XMNCR and XMPCR turn on and off on different signals, so their conduction
+* times differ only by the rise-fall mismatch of one inverter.
+XWI WINB WIN VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives four switch gates and XWTN/XWTP
+XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ twice XWI for equal edges
+XWTN WINT WINB VSS VSS sg13_hv_nmos w=1u l=0.45u $ same as XWI
+XWTP WINT WINB VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ same as XWIP
 XMNCD VO_CTL GNCD FOLDR VSS sg13_hv_nmos w=2u l=2u $ copy of XMNCR
-XMPCD VSS GPCD TOPR TOPR sg13_hv_pmos w=2u l=1u $ copy of XMPCR
-* cascode gate switches
-* The bias side of each switch is a transmission gate, because an NMOS switch
-* alone passes only about 0.85 V of the 1.2 V VBNC.
-XSNP VBNC WIN GNC VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
+XMPCD VSS GPCD TOPR VO_CTL sg13_hv_pmos w=2u l=1u $ copy of XMPCR
+* cascode gate drivers
 XSNPP VBNC WINB GNC VO_CTL sg13_hv_pmos w=1u l=0.4u $ passes VBNC in full
 XSNN GNC WINB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
-XSPP VBPC WIN GPC VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
-XSPPP VBPC WINB GPC VO_CTL sg13_hv_pmos w=1u l=0.4u $ twin of XSNPP
-XSPN GPC WIN VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
-XDNP VBNC WINB GNCD VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
-XDNPP VBNC WIN GNCD VO_CTL sg13_hv_pmos w=1u l=0.4u $ copy of XSNPP
-XDNN GNCD WIN VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
-XDPP VBPC WINB GPCD VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum switch
-XDPPP VBPC WIN GPCD VO_CTL sg13_hv_pmos w=1u l=0.4u $ copy of XSNPP
-XDPN GPCD WINB VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
+XSPP VBPC WINT GPC VSS sg13_hv_nmos w=0.5u l=0.45u $ passes VBPC in full
+XSPN GPC WINT VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
+XDNPP VBNC WINT GNCD VO_CTL sg13_hv_pmos w=1u l=0.4u $ copy of XSNPP
+XDNN GNCD WINT VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ copy of XSNN
+XDPP VBPC WINB GPCD VSS sg13_hv_nmos w=0.5u l=0.45u $ copy of XSPP
+XDPN GPCD WINB VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ copy of XSPN
 
 * control-voltage capacitor
 XCC VC VSS cap_cmim w=25.8u l=25.8u $ 1 pF

@@ -639,8 +639,8 @@ def error_amp(n):
     # these nodes are kept short.
     cascode_n = nmos("XMNCR", n("VC GNC FOLDR VSS"), 2, 2)
     dump_n = nmos("XMNCD", n("VO_CTL GNCD FOLDR VSS"), 2, 2)
-    cascode_p = pmos("XMPCR", n("VC GPC TOPR TOPR"), 2, 1)
-    dump_p = pmos("XMPCD", n("VSS GPCD TOPR TOPR"), 2, 1)
+    cascode_p = pmos("XMPCR", n("VC GPC TOPR VO_CTL"), 2, 1)
+    dump_p = pmos("XMPCD", n("VSS GPCD TOPR VO_CTL"), 2, 1)
     sinks = [
         nmos("XSFL", n("SFL AWAKE VSS VSS"), 4, 0.45),
         nmos("XMFL", n("FOLDL IB SFL VSS"), 12, 12),
@@ -659,35 +659,33 @@ def error_amp(n):
         pmos("XST", n("TAIL_TOP AWAKE_B VO_CTL VO_CTL"), 4, 0.4),
         pmos("XMT", n("TAIL VBP TAIL_TOP VO_CTL"), 4, 4),
     ] + abba("p", ("XM1", n("FOLDL INP TAIL VO_CTL")), ("XM2", n("FOLDR INN TAIL VO_CTL")), "VO_CTL", 16, 3) + [
-        pmos("XMPCL", n("MIRROR VBPC TOPL TOPL"), 2, 1),
+        pmos("XMPCL", n("MIRROR VBPC TOPL VO_CTL"), 2, 1),
         pmos("XMTL", n("TOPL MIRROR VO_CTL VO_CTL"), 4, 3),
         pmos("XMTR", n("TOPR MIRROR VO_CTL VO_CTL"), 4, 3),
         Meet(n("GNC")),
-        nmos("XSNP", n("VBNC WIN GNC VSS"), 0.5, 0.45),
         nmos("XSNN", n("GNC WINB VSS VSS"), 0.5, 0.45),
         pmos("XSNPP", n("VBNC WINB GNC VO_CTL"), 1, 0.4),
         Meet(n("GNCD")),
-        nmos("XDNP", n("VBNC WINB GNCD VSS"), 0.5, 0.45),
-        nmos("XDNN", n("GNCD WIN VSS VSS"), 0.5, 0.45),
-        pmos("XDNPP", n("VBNC WIN GNCD VO_CTL"), 1, 0.4),
+        nmos("XDNN", n("GNCD WINT VSS VSS"), 0.5, 0.45),
+        pmos("XDNPP", n("VBNC WINT GNCD VO_CTL"), 1, 0.4),
         Meet(n("GPC")), cascode_p, Meet(n("GPCD")), dump_p,
         pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
         pmos("XMPB", n("VBP VBP VO_CTL VO_CTL"), 1, 4),
         pmos("XMBN", n("VBNC VBP VO_CTL VO_CTL"), 2, 4),
-        pmos("XMCP", n("VBPC VBPC VO_CTL VO_CTL"), 1, 6),
+        pmos("XMCP", n("VBPC VBPC VO_CTL VO_CTL"), 1, 8),
     ]
-    # The window inverter drives six switch gates in two rows, and its output lands in the
-    # channel of the first three, so it sits here between the two groups.
+    # The window buffer drives the gate drivers of this row and of the row below, and its
+    # outputs land in the channel between them.
     switches = [
-        nmos("XWI", n("WINB WIN VSS VSS"), 0.5, 0.45),
-        pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 1, 0.4),
+        nmos("XWI", n("WINB WIN VSS VSS"), 1, 0.45),
+        nmos("XWTN", n("WINT WINB VSS VSS"), 1, 0.45),
+        pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 2, 0.4),
+        pmos("XWTP", n("WINT WINB VO_CTL VO_CTL"), 2, 0.4),
         Meet(n("GPC")),
-        nmos("XSPP", n("VBPC WIN GPC VSS"), 0.5, 0.45),
-        pmos("XSPPP", n("VBPC WINB GPC VO_CTL"), 1, 0.4),
-        pmos("XSPN", n("GPC WIN VO_CTL VO_CTL"), 0.5, 0.4),
+        nmos("XSPP", n("VBPC WINT GPC VSS"), 0.5, 0.45),
+        pmos("XSPN", n("GPC WINT VO_CTL VO_CTL"), 0.5, 0.4),
         Meet(n("GPCD")),
         nmos("XDPP", n("VBPC WINB GPCD VSS"), 0.5, 0.45),
-        pmos("XDPPP", n("VBPC WIN GPCD VO_CTL"), 1, 0.4),
         pmos("XDPN", n("GPCD WINB VO_CTL VO_CTL"), 0.5, 0.4),
     ]
     caps = [
