@@ -54,15 +54,22 @@ XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=3u $ twin of XMTL
 * being cut off, so FOLDR and TOPR stay at their operating points and C_C sees no dead
 * time or charge dump when the window opens.
 * WIN arrives slow from the edge logic over a long wire, so it only drives the local
-* buffer. Each cascode gate is a plain inverter of WINB or WINT between its bias line and
-* a rail. A switch that overlaps another for the length of an edge shorts the bias line
-* to the rail and puts the overlap's charge on C_C, which moved the drawn offsets by
-* tens of mV. XMNCR and XMPCR turn on and off on different signals, so their conduction
-* times differ only by the rise-fall mismatch of one inverter.
-XWI WINB WIN VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives four switch gates and XWTN/XWTP
+* buffer. Each cascode gate is a plain inverter of WINB, WINT or WIND between its bias
+* line and a rail. A switch that overlaps another for the length of an edge shorts the
+* bias line to the rail and puts the overlap's charge on C_C, which moved the drawn
+* offsets by tens of mV.
+* The buffer stages switch in the order WINB, WINT, WIND at both edges. When the window
+* opens, each cascode must turn on before its dump copy turns off. Otherwise TOPR or
+* FOLDR drifts while both are off and C_C pays it back, which cost 2 to 3 mV a cycle in
+* the drawn block. So the dump gates switch one stage after their cascode, and XWDN is
+* weak so that GPCD rises only once GPC is down. At closing the order does not matter,
+* because the dump copy takes up the drift.
+XWI WINB WIN VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives the GNC driver and XWTN/XWTP
 XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ twice XWI for equal edges
 XWTN WINT WINB VSS VSS sg13_hv_nmos w=1u l=0.45u $ same as XWI
 XWTP WINT WINB VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ same as XWIP
+XWDN WIND WINT VSS VSS sg13_hv_nmos w=0.5u l=1u $ slow fall, holds the PMOS dump on at opening
+XWDP WIND WINT VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ same as XWIP
 XMNCD VO_CTL GNCD FOLDR VSS sg13_hv_nmos w=2u l=2u $ copy of XMNCR
 XMPCD VSS GPCD TOPR VO_CTL sg13_hv_pmos w=2u l=1u $ copy of XMPCR
 * cascode gate drivers
@@ -72,8 +79,8 @@ XSPP VBPC WINT GPC VSS sg13_hv_nmos w=0.5u l=0.45u $ passes VBPC in full
 XSPN GPC WINT VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum switch
 XDNPP VBNC WINT GNCD VO_CTL sg13_hv_pmos w=1u l=0.4u $ copy of XSNPP
 XDNN GNCD WINT VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ copy of XSNN
-XDPP VBPC WINB GPCD VSS sg13_hv_nmos w=0.5u l=0.45u $ copy of XSPP
-XDPN GPCD WINB VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ copy of XSPN
+XDPP VBPC WIND GPCD VSS sg13_hv_nmos w=0.5u l=0.45u $ copy of XSPP
+XDPN GPCD WIND VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ copy of XSPN
 
 * control-voltage capacitor
 XCC VC VSS cap_cmim w=25.8u l=25.8u $ 1 pF

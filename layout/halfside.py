@@ -679,14 +679,16 @@ def error_amp(n):
     switches = [
         nmos("XWI", n("WINB WIN VSS VSS"), 1, 0.45),
         nmos("XWTN", n("WINT WINB VSS VSS"), 1, 0.45),
+        nmos("XWDN", n("WIND WINT VSS VSS"), 0.5, 1),
         pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 2, 0.4),
         pmos("XWTP", n("WINT WINB VO_CTL VO_CTL"), 2, 0.4),
+        pmos("XWDP", n("WIND WINT VO_CTL VO_CTL"), 2, 0.4),
         Meet(n("GPC")),
         nmos("XSPP", n("VBPC WINT GPC VSS"), 0.5, 0.45),
         pmos("XSPN", n("GPC WINT VO_CTL VO_CTL"), 0.5, 0.4),
         Meet(n("GPCD")),
-        nmos("XDPP", n("VBPC WINB GPCD VSS"), 0.5, 0.45),
-        pmos("XDPN", n("GPCD WINB VO_CTL VO_CTL"), 0.5, 0.4),
+        nmos("XDPP", n("VBPC WIND GPCD VSS"), 0.5, 0.45),
+        pmos("XDPN", n("GPCD WIND VO_CTL VO_CTL"), 0.5, 0.4),
     ]
     caps = [
         Cap("XCC", n("VC VSS"), 25.8, 25.8),
