@@ -53,17 +53,15 @@ XMTR TOPR MIRROR VO_CTL VO_CTL sg13_hv_pmos w=4u l=3u $ twin of XMTL
 * Outside the window the output branch currents are steered to the rails instead of
 * being cut off, so FOLDR and TOPR stay at their operating points and C_C sees no dead
 * time or charge dump when the window opens.
-* WIN arrives slow from the edge logic over a long wire, so it only drives the local
-* buffer. Each cascode gate is a plain inverter of WINB, WINT or WIND between its bias
-* line and a rail. A switch that overlaps another for the length of an edge shorts the
-* bias line to the rail and puts the overlap's charge on C_C, which moved the drawn
-* offsets by tens of mV.
-* The buffer stages switch in the order WINB, WINT, WIND at both edges. When the window
-* opens, each cascode must turn on before its dump copy turns off. Otherwise TOPR or
-* FOLDR drifts while both are off and C_C pays it back, which cost 2 to 3 mV a cycle in
-* the drawn block. So the dump gates switch one stage after their cascode, and XWDN is
-* weak so that GPCD rises only once GPC is down. At closing the order does not matter,
-* because the dump copy takes up the drift.
+* WIN comes slow over a long wire from the edge logic, so it drives only the local
+* buffer. Each cascode gate is a plain inverter between its bias line and a rail. Two
+* switches that overlap for an edge short the bias line to the rail and leave charge
+* on C_C, which moved the drawn offsets by tens of mV.
+* WINB, WINT and WIND switch in that order. When the window opens, each cascode must
+* turn on before its dump copy turns off, or TOPR and FOLDR drift while both are off
+* and C_C pays the drift back (2 to 3 mV a cycle in the drawn block). So the dump gates
+* switch one stage after their cascode, and XWDN is weak so that GPCD rises only once
+* GPC is down. At closing the dump copy takes up the drift, so the order does not matter.
 XWI WINB WIN VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives the GNC driver and XWTN/XWTP
 XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ twice XWI for equal edges
 XWTN WINT WINB VSS VSS sg13_hv_nmos w=1u l=0.45u $ same as XWI
