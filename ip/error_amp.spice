@@ -66,7 +66,7 @@ XWI WINB WIN VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives the GNC driver and XWTN/
 XWIP WINB WIN VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ twice XWI for equal edges
 XWTN WINT WINB VSS VSS sg13_hv_nmos w=1u l=0.45u $ same as XWI
 XWTP WINT WINB VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ same as XWIP
-XWDN WIND WINT VSS VSS sg13_hv_nmos w=0.5u l=1u $ slow fall, holds the PMOS dump on at opening
+XWDN WIND WINT VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ half of XWTN, so WIND falls only once GPC is down
 XWDP WIND WINT VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ same as XWIP
 XMNCD VO_CTL GNCD FOLDR VSS sg13_hv_nmos w=2u l=2u $ copy of XMNCR
 XMPCD VSS GPCD TOPR VO_CTL sg13_hv_pmos w=2u l=1u $ copy of XMPCR

@@ -679,7 +679,7 @@ def error_amp(n):
     switches = [
         nmos("XWI", n("WINB WIN VSS VSS"), 1, 0.45),
         nmos("XWTN", n("WINT WINB VSS VSS"), 1, 0.45),
-        nmos("XWDN", n("WIND WINT VSS VSS"), 0.5, 1),
+        nmos("XWDN", n("WIND WINT VSS VSS"), 0.5, 0.45),
         pmos("XWIP", n("WINB WIN VO_CTL VO_CTL"), 2, 0.4),
         pmos("XWTP", n("WINT WINB VO_CTL VO_CTL"), 2, 0.4),
         pmos("XWDP", n("WIND WINT VO_CTL VO_CTL"), 2, 0.4),
