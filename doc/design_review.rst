@@ -193,14 +193,18 @@ revised plan.
      - run times, points a cycle and rejected share per corner in doc/design_notes.md. KLU was
        later dropped again for D6, and the relative tolerance loosened to 5e-3. Still about three
        times over budget (whole_circuit_runtime in signoff/pending). The 50 ohm runs now stop at
-       cycle 118 and the 500 ohm runs two cycles after their third burst start.
+       cycle 118 and the 500 ohm runs two cycles after their third burst start. A maximum step
+       above 0.4 ns fails because ngspice restarts a failed Newton step of the OSDI devices from
+       the diverged iterate (doc/design_notes.md).
    * - D2
      - The error amplifier's cascode-gate window switches were NMOS and could not pass the 1.2 V
        cascode bias, so the output cascode stayed in triode through the window, VC_ON stuck near
        0.23 V and turn-on ran 2.0 to 2.4 ns late.
      - high
-     - Transmission gates for the cascode-gate switches.
-     - rectifier delay_on_ns at every corner; benches/halfside_tran.sp
+     - Transmission gates for the cascode-gate switches at first. Each cascode gate is now an
+       inverter between its bias line and a rail, driven from a local window buffer, which passes
+       the full bias and fixes the switching order against the drawn block's wire loads.
+     - rectifier delay_on_ns at every corner; benches/halfside_tran.sp; halfside_dc extracted
    * - D3
      - The off-offset devices were gated straight from VC_OFF. The whole need sat in a narrow band
        of VC_OFF, so the loop gain per edge went from 0.05 to above 1, and their channel charge
@@ -286,9 +290,8 @@ revised plan.
      - high
      - PCE and mean V_O are taken from one burst start to the second after it where periods are
        skipped.
-     - pce_500; tests/test_measure.py (skipping waveform). The 500 ohm runs need about 300
-       cycles for two burst intervals, which one run outside CI has (light_load_runs in
-       signoff/pending)
+     - pce_500; tests/test_measure.py (skipping waveform). The 500 ohm runs end two cycles after
+       their third burst start, so their window holds two burst intervals
    * - P4
      - One start value for every corner and load with the zero at a fifth of crossover leaves the
        slowest closed-loop root at about 96 carrier cycles, and V_O 43 mV off at cycle 104.

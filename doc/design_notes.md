@@ -427,11 +427,9 @@ load on the switched nodes leaves charge on C_C, 10 to 15 mV of droop a cycle at
 against 1 to 3 mV on the schematic. The largest single load is about 40 fF on WINB, the output of
 the minimum window inverter, which drives six switch gates. Keeping the four cascode gate nodes
 short brought an earlier netlist from +15 and +21 mV to about 7.5 mV at tt, but the smaller
-cascodes of the final amplifier are far more sensitive. The fix belongs in the circuit: simulate
-the schematic with wire loads of the extracted size on the amplifier's internal nodes (7 to 10 fF
-on each gate node, 40 fF on WINB, 15 to 30 fF on the folding, top, mirror and tail nodes) and size
-the window inverter for its load. Until then the models configuration keeps the half side's
-schematic, and the whole-circuit benches have not been run with the extracted half side.
+cascodes of the final amplifier are far more sensitive. The fix belongs in the circuit. The
+loads on the window nets, not on the gate nodes, turned out to cause it, and the window gating was
+rebuilt (see Error amplifier under its wire loads).
 
 DRC failures met while drawing, each with its fix: NW.e1 and NBL.a at n taps (every well now
 encloses its tap by 1.3 um), TM1.a on a small MIM (a TopMetal1 strap wider than the plate), the
@@ -808,7 +806,178 @@ without. So the row would still miss at fast by about 1 mV. What remains comes f
 up near V_O, where it follows V_O by about 4 % through capacitance, mostly into the follower's input,
 and where the buffer reads 18 mV high on VC_ON2 60 to 70 mV below V_O. The body effect also costs
 the cascodes: TOPR rises by 0.12 to 0.14 V, leaving the top mirror only 24 to 33 mV above
-saturation, and the gain falls from 81 to 77 dB. The change is not made yet, because it also
-changes three well nets of the drawn half side and needs a longer XMCP to win the mirror's headroom
-back. The cause that has to go is the windup itself, which belongs with the comparator's on-offset
-range (comparator_range in signoff/pending).
+saturation, and the gain falls from 81 to 77 dB. The change is now made, together with a longer XMCP that wins the
+mirror's headroom back (see Error amplifier under its wire loads). The cause that has to go is the
+windup itself, which belongs with the comparator's on-offset range (comparator_range in
+signoff/pending).
+
+## Error amplifier under its wire loads
+
+The drawn half side gave offsets of about +21 mV on the on path and -17 mV on the off path before
+mismatch, and the schematic about +2 and -2 mV. The earlier reading of this (the gated cascode
+gate nodes) was wrong. Scratch decks at zero input on the extracted netlist of tt, with chosen
+wiring capacitors kept, show where the charge comes from. With only the capacitors of WIN_ON,
+WIN_OFF and the two WINB nets kept, VC_ON and VC_OFF drifted by -9.9 and -5.3 mV a cycle, against
+-9.8 and -6.4 with every capacitor and -0.7 and -0.7 with none. The four gate nodes alone gave
+-2.1 and -2.2 mV. WIN_ON carries 87 fF and is driven by a small NOR gate in edge_logic. With such
+slow edges, the two switches on one cascode gate node (one gated by WIN, the other by WINB)
+conducted together for nanoseconds, shorted the bias line to a rail (VBNC fell by 200 mV) and made
+the NMOS and PMOS cascodes change over at different times.
+
+The window gating is rebuilt so that the edge order no longer depends on those wires. WIN drives
+only a local buffer of three inverters (WINB, WINT, WIND), and every cascode gate node is a plain
+inverter between its bias line and a rail, driven by one buffered stage. Each dump copy switches one
+stage after its cascode, so at the window opening every cascode conducts before its dump copy
+turns off. A first cut with two stages left both PMOS cascodes off for about 0.75 ns at each
+opening, and that cost 2.8 mV a cycle. The last stage's NMOS (XWDN) is sized to centre the two
+paths. Each amplifier keeps its device count, because the four halves of the transmission-gate
+switches are gone.
+
+The PMOS cascode wells (XMPCL, XMPCR, XMPCD) are now tied to VO_CTL, which removes the leak described under
+Control-voltage droop after FREEZE at fast, and XMCP is 8 um long instead of 6, which puts VBPC near 0.39 V at tt and
+wins back the top mirror's headroom that the body effect took. Figures at the commit that merged
+this (`signoff sim signoff/halfside.toml halfside_dc --corner C --samples 0` extracted, the block
+benches on the schematic):
+
+| figure | tt | slow | fast | before |
+|---|---|---|---|---|
+| halfside_dc extracted, on / off (mV) | -1.82 / -0.85 | -1.55 / -1.05 | -2.09 / -0.39 | +20.7 / -16.0 at tt |
+| halfside_dc schematic, on / off (mV) | -1.07 / +1.15 | -0.93 / +0.96 | -1.36 / +1.43 | +2.15 / -2.62 at tt |
+| error_amp_gain, gain (dB) | 81.0 | 81.7 | 79.9 | 81.4 at tt |
+| error_amp_gain, step per window (mV) | 43.4 | 41.0 | 46.6 | 42.7 at tt |
+| error_amp_gain, current (uA) | 9.55 | 9.52 | 9.57 | 9.57 at tt |
+| halfside_tran, on / off delay (ns) | +0.51 / +1.53 | +0.43 / -1.89 | +0.76 / +1.09 | +0.45 / -1.80 at slow |
+| top mirror margin above saturation (mV) | 103 | 93 | 112 | 24 to 33 with the wells moved and XMCP at 6 um |
+| sleeping side's droop from 1.71 V (mV) | -7.6 | -6.7 | -8.7 | -80, -21, -183 |
+
+At constant input the extracted estimates now move by at most 0.07 mV from cycle 3 to cycle 4 at
+every corner. VBNC still sags by 28 to 43 mV over cycles 2 to 5, but with VBNC and VBPC held by
+ideal sources in a scratch deck the drift did not change, so the offsets no longer depend on it.
+The remaining offset of the drawn block comes mostly from the window nets, so a later layout change
+near WIN, WINB, WINT or WIND can move it by about a millivolt. The schematic carries no estimated
+wire loads for these nets, because LVS compares the drawn block with it device by device.
+`signoff run signoff/halfside.toml --only lock,drc,lvs,pex -j 1`: zero DRC errors, LVS match,
+111360 um2.
+
+With 20 samples at tt, extracted (`signoff sim signoff/halfside.toml halfside_dc --corner tt
+--samples 20 -j 2`), the 40 offsets lie from -7.47 to +7.53 mV, so the row is met at tt with 0.47 mV
+to spare (on path mean -1.96 mV and sigma 4.16 mV, off path -1.18 and 3.52 mV). The first cut of
+this change gave -12.0 to +9.8 mV. This counts as the fourth attempt at the offset row, and the
+sigma of 3.5 to 4.2 mV a path still leaves no margin at the other corners.
+
+## Whole circuit with the extracted half side
+
+A scratch configuration that lists halfside by its layout key (so signoff simulates its extracted
+netlist in place of the schematic) ran the rectifier bench at 50 ohm with the earlier layout
+(`signoff sim build/dev/ext.toml rectifier --corner C --at rload=50`, seven simulations on the
+machine). At tt it ran through: V_O 1.797 to 1.821 V, PCE 93.7 %, on-delay +0.82 to +1.35 ns,
+off-delay -3.20 to +1.69 ns (one of 24 outside, side 2's first turn-off after a burst start, and 17
+of the others in the early mode near -1.6 ns, as the off path's -17 mV predicts), icontrol 230 uA,
+46 minutes of analysis for 1774 Newton iterations a cycle. At fast the run stopped at 15.48 us
+(cycle 105) with 'timestep too small' at side 1's off-sample clock. A copy of the same deck with
+itl4 = 40 stopped at the same time and node. A copy with a 0.3 ns maximum step was stopped unread
+to free its core for CI.
+
+The redrawn half side has not run in a whole-circuit bench yet. Because a stop of this kind makes
+every row of that run unmeasured, the configuration keeps the half side's schematic until the
+extracted runs have been seen through at every corner (halfside_extracted_in_models in
+signoff/pending).
+
+## Why the maximum step stays at 0.4 ns
+
+The second cut read the failures at a 2 ns maximum step as a Newton retry that does not start from
+the last accepted point for the OSDI devices. The public ngspice source shows this (dctran.c,
+niiter.c and osdiload.c, read for this note; the source of the installed ngspice-45 build was not
+read). When Newton fails at a time point, dctran cuts the step by eight and calls NIiter again
+without restoring CKTrhsOld, so the retry starts from the last, diverged iterate. The built-in
+device models ignore that vector on the first iteration of a step (MODEINITPRED), because they
+predict their own terminal voltages from the stored states, and the global predictor (NIpred) is
+compiled only with PREDICTOR. The OSDI load hands CKTrhsOld to every PSP device as its previous
+solution in every mode. After one failed step every retry of the sg13_hv devices therefore starts
+from the same diverged voltages, whatever the step, which is how the 2 ns runs fell through every
+step down to 2.5e-21 s at one edge, and probably how the extracted run above stopped. With a 0.4 ns
+step Newton rarely fails, and that step sets the run time. This lies in the simulator, not in the
+design, so the run-time budget stays open.
+
+## Readout buffer bias
+
+The buffer took all of its current from a copy of IB_BUF. The bias block is a beta multiplier, so
+its current follows absolute temperature over the rppd resistance, and the buffer drew 28.6 uA at
+slow and 46.3 uA at fast against its 40 uA budget. IB_BUF now only starts a local loop (XMPR1,
+XMPR2, XRR) that sets 1 uA by a PMOS source-gate voltage across 0.7 Mohm of rppd. That voltage falls
+with temperature and at the fast corner as the resistor does, so the current holds within a few
+percent. The output pull-up drops from 26 to 20 uA. With less output gm at fast the nulling
+resistor rises from about 10 to about 30 kohm, and the NMOS summing mirrors are twice as long, which
+brings the systematic error back under 2 mV. buffer_dc.sp now also steps the input from 0.1 to
+1.2 V and back and prints the error 1.5 us after each step.
+
+| figure (block benches, schematic) | tt | slow | fast | before, tt / slow / fast |
+|---|---|---|---|---|
+| buffer_on_ua | 32.6 | 31.7 | 34.3 | 36.4 / 28.6 / 46.3 |
+| buffer_error_mv | 1.95 | 1.94 | 1.81 | 1.88 / 1.90 / 1.90 |
+| buffer_settle_mv, 1.5 us after a 1.1 V step | 0.94 | 3.94 | 1.53 | 0.63 / 3.33 / 1.55 |
+| buffer_loop pm_deg at 0.8 V | 75.0 | 81.1 | 68.2 | 70.5 / 73.2 / 67.4 |
+| readout_mux readout_error_mv | 2.71 | 3.36 | 2.15 | 2.52 / 3.35 / 1.66 |
+
+The lowest margin over inputs of 0.1 to 1.2 V is 66.8 deg (fast, 0.5 V). At the crossings the
+buffer draws 27.7 to 39.2 uA, the highest with slow MOS and fast passives (2.11 mV of error there).
+Attempts on the way: the flat reference with the 26 uA output kept (37.7 to 40.5 uA, 65.0 deg at
+fast); the output at 20 uA with the old nulling resistor (60.8 deg at fast); other output device
+widths and a longer PMOS mirror (the error moved between corners, or the margin fell to 63.8 deg);
+0.8 uA with a 24 uA output (6.9 mV left 1.5 us after the step at slow).
+
+## Start-up current and the VO_LOW trip
+
+With slow MOS and fast passives the start-up block drew 5.6 uA. The 0X detector tripped at
+1.736 V, so at 1.746 V its sense node sat at the first inverter's threshold and that inverter drew
+crossover current. The lower tap moves from 0.67 to 0.69 of V_O, which lowers the trip by about
+45 mV, the first inverter of that detector is 10 um long, and the divider is 30 % longer with the
+upper tap ratio kept, so STU trips where it did (to 0.5 mV) and the divider takes 0.8 uA.
+
+| corner (benches/startup.sp, schematic) | istartup_ua before / after | vo_low_off_v before / after |
+|---|---|---|
+| tt | 2.67 / 2.45 | 1.563 / 1.519 |
+| slow | 2.29 / 2.12 | 1.646 / 1.599 |
+| fast | 3.07 / 2.80 | 1.482 / 1.445 |
+| slow MOS, fast passives | 5.60 / 2.46 | 1.736 / 1.682 |
+| fast MOS, slow passives | 2.54 / 2.32 | 1.387 / 1.355 |
+
+VO_LOW has no reference, so its trip spreads by 0.33 V: about 210 mV from the NMOS threshold, 90 mV
+from the rppd corner and 31 mV from temperature. It now releases 0X at least 64 mV under the V_O
+window everywhere, but it blocks 0X only below 1.36 to 1.68 V, not about 1.6 V. A long PMOS pull-up
+in place of the resistor, half the pull-up current, and a triode NMOS in the lower leg were tried
+and kept or widened the spread. Both ends need a comparison against a reference, which would add a
+port to the block (crossing_vo_low in signoff/pending).
+
+## First clock edge after 1X
+
+In 1X the clock comparator's common gate follows the lower input down to about 0.5 V. When MS
+closes, both inputs jump to the 0X common mode, and the 1.5 uA of XMPF needs about 100 ns to lift
+the gate by 0.7 V. Meanwhile the input pair is cut off, the second stage drifts to mid-rail, and
+CLK1 falls 18 to 25 ns early or not at all. Replicas of the gate diodes (XMD1, XMD2, four times
+their W/L) now sink from a 1 uA node that rises once neither conducts, and an inverter then turns
+on XMPK, which lifts the gate in about 10 ns. In steady 0X and in 1X one replica always conducts,
+so XMPK stays off. The second stage's mirror load is now 8/1 um instead of 4/2 um, which removed a
+6 ns glitch that remained at slow.
+
+A new block bench (benches/clock_first_edge.sp, about 10 s) drives AC1 and AC2 through 100 ohm and
+2 pF as the bridge gives them in 1X, closes MS 25 ns after a zero crossing, pulls both nodes to
+the 0X common mode in 5 ns and checks the next five crossings.
+
+| figure (schematic) | before tt / slow / fast | after tt / slow / fast |
+|---|---|---|
+| clock_first_edge, edges lost of 5, common mode 0.4 V | 1 / 1 / 4 | 0 / 0 / 0 |
+| first_edge_delay_ns, common mode 0.4 V | -18.6 / -25.3 / +171.8 | +24.7 / +23.9 / +25.9 |
+| clock_comparator, after-1X edges lost | 2 / 2 / 0 | 0 / 0 / 0 |
+| clock_comparator offset_mv | +0.01 / +0.13 / -0.14 | -0.23 / -0.07 / -0.45 |
+| iclk_0x_ua | 23.3 / 19.8 / 20.9 | 24.4 / 20.9 / 22.0 |
+
+No edge is lost at the four crossings for common modes of -0.3 to 0.6 V, nor with MS closing 12 or
+18 ns after the crossing. In the after-1X segment of clock_comparator.sp, where MS closes exactly
+at the crossing, slow MOS at 0 C and 1.854 V still loses one edge (two before). In the circuit GS
+follows that crossing's own edge, so this timing should not occur, but the case stays listed
+(crossing_clock_edge). Raising XMPF to 3 or 4.5 uA, and a stack of two NMOS followers on the drains,
+were tried first and did not keep the first edge at tt and slow.
+
+The model bench with all three blocks changed gave pwm_pm_deg 68.6, 64.8 and 68.9 deg at tt, slow
+and fast (`signoff sim signoff/tiarect.toml model --corner C`).
