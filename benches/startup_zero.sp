@@ -2,6 +2,7 @@ startup_zero: whole tiarect circuit from V_O = 0 into active switching
 .include cells.inc
 .include link.inc
 .param rload=50 cycles=700 tmax=0.4n
+.csparam cycle={1/f0} run_end={cycles/f0}
 
 xdut ac1 ac2 vo vo_drv vo_ctl 0 dvdd rst_n vref test read_out tiarect
 
@@ -26,7 +27,31 @@ vtest test 0 0
 
 .control
 set xtrtol=7
+
+* progress every 25 cycles
+* The run ends at the second check with STU high and V_O inside its window, so it does not
+* spend hundreds of cycles in regulation once start-up is over.
+let step = 25*cycle
+let next = step
+let settled = 0
+stop when time > $&next
 run
+dowhile (next < 0.999*run_end) & (settled < 2)
+  let last = length(time) - 1
+  let vo_now = v(vo)[last]
+  let stu_now = v(xdut.stu)[last]
+  echo progress time $&next vo $&vo_now stu $&stu_now
+  if (stu_now > 0.5*vo_now) & (vo_now > 1.746)
+    let settled = settled + 1
+  end
+  let next = next + step
+  delete all
+  if settled < 2
+    stop when time > $&next
+    resume
+  end
+end
+
 rusage all
 set wr_singlescale
 set wr_vecnames
