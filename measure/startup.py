@@ -17,7 +17,9 @@ def figures(wave):
     stu_rises = stu_rises[stu_rises > 0]
     if len(stu_rises) == 0:
         raise MeasurementError("STU never rises")
-    stu = float(stu_rises[0])
+    # STU is latched, so start-up is its last rise. While V_O is still a few mV, STU and GP sit
+    # near half of V_O and cross it without meaning.
+    stu = float(stu_rises[-1])
     found = [("stu_us", 1e6 * stu), ("vo_at_stu_v", value_at(time, wave["vo"], stu))]
 
     for side in ("gp1", "gp2"):

@@ -320,6 +320,16 @@ def test_startup_figures_known_answer():
     assert found["vo_end_v"] == pytest.approx(1.8)
 
 
+def test_startup_ignores_blips_near_zero():
+    wave = startup_wave()
+    early = wave["time"] < 0.1e-6
+    wave["stu"] = np.where(early, wave["vo"], wave["stu"])
+    wave["gp1"] = np.where(early, 0.0, wave["gp1"])
+    found = dict(startup.figures(wave))
+    assert found["stu_us"] == pytest.approx(20.0, abs=0.01)
+    assert found["first_gp1_us"] == pytest.approx(21.0, abs=CYCLE_S * 1e6)
+
+
 def test_startup_fails_without_stu_or_switching(tmp_path):
     with pytest.raises(MeasurementError, match="STU"):
         startup.figures(startup_wave(stu_at=1.0))
