@@ -98,7 +98,7 @@ and stops with a message when one of the machine's tools is missing.
 | `make test` | builds the mode controller and the drawn half side from source, runs the measurement tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the half side into build/layout/halfside.gds |
 | `make crossings` | runs every block bench at the four crossings of the specification's ranges (benches/crossings.toml), outside CI |
-| `make startup-zero` | runs the whole circuit from V_O = 0 at 50 ohm and the slow corner (about two CPU-hours), outside CI |
+| `make startup-zero` | runs the whole circuit from V_O = 0 at 50 ohm and the slow corner (about three CPU-hours), outside CI |
 | `make plots` | draws the datasheet's curves into doc/img from the typical-corner runs that `make test` leaves in build/ |
 
 `signoff run` judges every row of the specification's limits (signoff/tiarect.limits.toml and

@@ -981,3 +981,37 @@ were tried first and did not keep the first edge at tt and slow.
 
 The model bench with all three blocks changed gave pwm_pm_deg 68.6, 64.8 and 68.9 deg at tt, slow
 and fast (`signoff sim signoff/tiarect.toml model --corner C`).
+
+## Start-up from zero
+
+`make startup-zero` runs the whole circuit from every node at 0 V (uic) at the slow corner and
+50 ohm, with VREF, DVDD and RST_N made from V_O by the host's behavioural supplies. The deck now
+prints V_O and STU every 25 cycles and ends at the second check with STU high and V_O inside its
+window. It ran once, beside CI for most of its length (commit e363af1 with the deck of this
+change, 575 cycles, 177 minutes of analysis, 394 accepted points a cycle, 5.6 % rejected). Figures
+from `python3 -m measure.startup` on its waveform:
+
+| event | time | V_O |
+|---|---|---|
+| passive rectification, V_O at cycle 50 / 100 / 200 | 7.4 / 14.7 / 29.5 us | 0.33 / 0.63 / 1.07 V |
+| STU latches, first active edges on both sides | 40.40 us (cycle 274) | 1.293 V |
+| RST_N rises (V_O above 1.6 V) | 64.48 us (cycle 437) | 1.605 V |
+| V_O enters its window | 80.94 us (cycle 549) | 1.746 V |
+| end of the run | 84.81 us (cycle 575) | 1.769 V |
+
+The start-up itself works: the passive bridge carries V_O to STU's threshold (1.285 V at slow),
+and the active bridge then takes it into the window. The delay loops do not start cleanly,
+though. While V_O climbs from 1.3 to 1.5 V, every control voltage runs to the top of the error
+amplifiers' swing (VC_ON1 and VC_ON2 at 1.36 V at cycle 364), and side 1's off-loop then runs
+away. VC_OFF1 reaches 1.35 V by cycle 400 and 1.54 V at the end, so side 1 turns off far too early
+and its comparator turns MP1 on again within the same half cycle. GP1 falls twice or more in every
+cycle from cycle 365 to the end (four times a cycle at the end), while side 2 switches once a cycle with
+VC_OFF2 near 0.88 V. V_O still reaches its window, because side 2 and the repeated conduction of
+side 1 carry the load, but the run does not show a settled state. The control capacitors should
+be held empty until the controller leaves reset, so that the loops start from the state that the
+benches start from. That needs a reset input on the half side and a change to the drawn block, so
+startup_from_zero stays in signoff/pending.
+
+The first figures of this run read STU's rise as 0.08 us, because while V_O is a few millivolts
+STU and the gates sit near half of V_O and cross it without meaning. STU is latched, so the
+measurement now takes its last rise.
