@@ -15,17 +15,6 @@ XMPF gate pb VO_CTL VO_CTL sg13_hv_pmos w=6u l=4u $ 1.5 uA into the gate diodes
 XMF1 gate gate AC1 VSS sg13_hv_nmos w=4u l=4u $ 1/7 of the input pair
 XMF2 gate gate AC2 VSS sg13_hv_nmos w=4u l=4u $ 1/7 of the input pair
 
-* gate catch-up
-* When MS closes, both inputs jump from -0.3 V to the 0X common mode, and 1.5 uA alone takes the
-* gate about 100 ns to follow, so the pair starves and the first CLK1 edge is lost. starve rises
-* once neither replica conducts, and XMPK then lifts the gate within about 10 ns.
-XMD1 starve gate AC1 VSS sg13_hv_nmos w=2u l=0.5u $ replica of XMF1, sinks 3 uA at the diode voltage
-XMD2 starve gate AC2 VSS sg13_hv_nmos w=2u l=0.5u $ replica of XMF2
-XMPD starve pb VO_CTL VO_CTL sg13_hv_pmos w=4u l=4u $ 1 uA, a third of what the replicas sink
-XMPI starve_b starve VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum
-XMNI starve_b starve VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum
-XMPK gate starve_b VO_CTL VO_CTL sg13_hv_pmos w=1u l=1u $ tens of uA, small overshoot on the gate
-
 * common-gate input stage
 XM1 d1 gate AC2 VSS sg13_hv_nmos w=28u l=4u $ 5.5 uA, 112 um2 for about 0.9 mV sigma
 XM2 d2 gate AC1 VSS sg13_hv_nmos w=28u l=4u $ 5.5 uA, 112 um2 for about 0.9 mV sigma
@@ -35,8 +24,8 @@ XR2 VO_CTL d2 VSS rppd w=0.5u l=214u $ 110 kohm, 0.6 V drop
 * second stage
 XMA ma d2 tail VSS sg13_hv_nmos w=6u l=1u $ 6 um2, small against the first-stage gain
 XMB out2 d1 tail VSS sg13_hv_nmos w=6u l=1u $ 6 um2, small against the first-stage gain
-XMLA ma ma VO_CTL VO_CTL sg13_hv_pmos w=8u l=1u $ low source-gate voltage, XMA stays saturated with both inputs near the rail
-XMLB out2 ma VO_CTL VO_CTL sg13_hv_pmos w=8u l=1u $ copy of XMLA
+XMLA ma ma VO_CTL VO_CTL sg13_hv_pmos w=4u l=2u $ mirror load
+XMLB out2 ma VO_CTL VO_CTL sg13_hv_pmos w=4u l=2u $ mirror load
 
 * output buffer
 XMP3 out3 out2 VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ small load on the second stage

@@ -4,23 +4,13 @@
 * enable
 XMPE ENB EN VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
 XMNE ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
-XMNSW IB EN NI VSS sg13_hv_nmos w=2u l=0.45u $ 1 uA at a few mV drop
-XMNIOFF NI ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum clamp
-XMPAOFF NA EN VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum clamp, holds the reference off
+XMNSW IB EN NB VSS sg13_hv_nmos w=2u l=0.45u $ 1 uA at a few mV drop
 XMNOFF NB ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum clamp
 XMPOFF PB EN VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=0.4u $ minimum clamp
 XMNXOFF X ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum clamp
 XMNOUTOFF OUT ENB VSS VSS sg13_hv_nmos w=1u l=0.45u $ holds READ_OUT low while off
 
 * bias
-* IB only starts the loop of XMPR1 and XMPR2, which sets 1 uA by the source-gate voltage of
-* XMPR1 across XRR. That voltage falls with temperature and at the fast corner as the resistor
-* does, so the buffer draws 32 to 34 uA at tt, slow and fast, where a copy of IB swings by 25 %.
-XMNI NI NI VSS VSS sg13_hv_nmos w=2u l=2u $ 1 uA from IB
-XMNS NA NI VSS VSS sg13_hv_nmos w=2u l=2u $ copy of XMNI, sink for XMPR1
-XRR VO_CTL NG VSS rppd w=0.5u l=1430u $ 0.7 Mohm, 1 uA at one source-gate voltage
-XMPR1 NA NG VO_CTL VO_CTL sg13_hv_pmos w=4u l=1u $ senses the drop across XRR
-XMPR2 NB NA NG NG sg13_hv_pmos w=8u l=1u $ follower into XRR, own well, leaves the sink about 0.17 V at slow
 XMNB NB NB VSS VSS sg13_hv_nmos w=2u l=2u $ 1 uA termination, long for mirror accuracy
 XMNP PB NB VSS VSS sg13_hv_nmos w=2u l=2u m=2 $ 2 uA into the PMOS reference
 XMPB PB PB VO_CTL VO_CTL sg13_hv_pmos w=4u l=2u $ PMOS reference, 2 uA
@@ -49,16 +39,16 @@ XRDP SP5 SP6 VSS rppd w=0.5u l=70u $ degeneration, same as XRDN
 * and X gets only mirror outputs.
 XMP1D DN1 DN1 VO_CTL VO_CTL sg13_hv_pmos w=3u l=3u $ long for mirror accuracy
 XMP1C SINK DN1 VO_CTL VO_CTL sg13_hv_pmos w=3u l=3u $ copy of XMP1D
-XMN5D DP5 DP5 VSS VSS sg13_hv_nmos w=40u l=8u $ long, SRC swings far from DP5 over corners
-XMN5C SRC DP5 VSS VSS sg13_hv_nmos w=40u l=8u $ copy of XMN5D
+XMN5D DP5 DP5 VSS VSS sg13_hv_nmos w=20u l=4u $ wide and long, low diode voltage and accurate copy
+XMN5C SRC DP5 VSS VSS sg13_hv_nmos w=20u l=4u $ copy of XMN5D
 XMPSD SRC SRC VO_CTL VO_CTL sg13_hv_pmos w=3u l=3u $ long for mirror accuracy
 XMPSX X SRC VO_CTL VO_CTL sg13_hv_pmos w=3u l=3u $ copy of XMPSD
-XMNKD SINK SINK VSS VSS sg13_hv_nmos w=24u l=4u $ wide, keeps SINK low for the PMOS pair, long for the copy into X
-XMNKX X SINK VSS VSS sg13_hv_nmos w=24u l=4u $ copy of XMNKD
+XMNKD SINK SINK VSS VSS sg13_hv_nmos w=12u l=2u $ wide, keeps SINK low for the PMOS pair
+XMNKX X SINK VSS VSS sg13_hv_nmos w=12u l=2u $ copy of XMNKD
 
 * output stage
-XMPL OUT PB VO_CTL VO_CTL sg13_hv_pmos w=4u l=2u m=10 $ 20 uA, outruns the first-stage slew into 10 pF
+XMPL OUT PB VO_CTL VO_CTL sg13_hv_pmos w=4u l=2u m=13 $ 26 uA, outruns the first-stage slew into 10 pF
 XMNO OUT X VSS VSS sg13_hv_nmos w=28u l=0.45u $ gm near 400 uS, load pole well above crossover
 XCC X VZ cap_cmim w=31u l=31u $ 1.4 pF Miller capacitor, 65 deg or more at fast
-XRZ VZ OUT VSS rppd w=0.5u l=60u $ about 30 kohm, zero near the load pole
+XRZ VZ OUT VSS rppd w=0.5u l=20u $ about 10 kohm, zero above crossover
 .ends

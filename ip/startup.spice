@@ -2,9 +2,9 @@
 .subckt startup STU VO_LOW VO_CTL VSS
 
 * divider
-XR1 VO_CTL tap VSS rppd w=0.5u l=825u $ 0.42 Mohm, tap ratio near 0.8
-XR2 tap tap_low VSS rppd w=0.5u l=527u $ 0.27 Mohm, second tap near 0.69 for the 0X enable
-XR3 tap_low VSS VSS rppd w=0.5u l=2983u $ 1.53 Mohm, 0.8 uA in the divider at 1.8 V
+XR1 VO_CTL tap VSS rppd w=0.5u l=635u $ 325 kohm, tap ratio near 0.8
+XR2 tap tap_low VSS rppd w=0.5u l=473u $ 0.25 Mohm, second tap near 0.67 for the 0X enable
+XR3 tap_low VSS VSS rppd w=0.5u l=2227u $ 1.16 Mohm, 1 uA in the divider at 1.8 V
 
 * detector
 * The detector runs near 1 V of gate drive, above its zero-temperature-coefficient point, to keep the trip flat from 0 C to 70 C.
@@ -24,15 +24,12 @@ XMP3 STU stu_b VO_CTL VO_CTL sg13_hv_pmos w=4u l=0.4u $ drives the STU fan-out i
 XMN3 STU stu_b VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives the STU fan-out in a few ns
 
 * 0X enable detector
-* The twin of the STU detector on the lower tap trips near 1.52 V at tt. It needs no reference,
-* because the host's VREF comes from V_O too and is not there at first. VO_LOW blocks 0X.
-* The trip follows the NMOS threshold and the pull-up current, from 1.36 V (fast MOS, slow
-* resistors) to 1.68 V (slow MOS, fast resistors). It is set so that the highest still lies
-* 64 mV under the V_O window.
+* The twin of the STU detector on the lower tap trips near 1.6 V. It needs no reference, because
+* the host's VREF comes from V_O too and is not there at first. VO_LOW blocks 0X.
 XRL2 VO_CTL sense_low VSS rppd w=0.5u l=3900u $ twin of XRL
 XMD2 sense_low tap_low VSS VSS sg13_hv_nmos w=0.5u l=10u $ twin of XMD
-XMP4 low_b sense_low VO_CTL VO_CTL sg13_hv_pmos w=0.5u l=10u $ long, little crossover current near the trip
-XMN4 low_b sense_low VSS VSS sg13_hv_nmos w=0.5u l=10u $ long, twin of XMP4
+XMP4 low_b sense_low VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum
+XMN4 low_b sense_low VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
 XMP5 VO_LOW low_b VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum
 XMN5 VO_LOW low_b VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum
 
