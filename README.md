@@ -45,8 +45,10 @@ says extracted. Whole-circuit figures come from the rectifier bench (118
 carrier cycles at 50 ohm, and at 500 ohm until two cycles after the third burst start) and the
 testmode bench (170 cycles) on the bench link described in doc/datasheet.md, model figures from the
 averaged model with its parameters from block runs at the same corner. The run took 93 minutes and
-ended SIGNOFF OPEN for both configurations. Later commits change only documents and the reasons in
-signoff/pending.
+ended SIGNOFF OPEN for both configurations. The half side's error amplifier has changed since (its
+window gating and cascode wells), so the two offset rows below are from run C (`.ci/run` on commit
+93e5f91, whose half side is the present one), and the other figures are those of run B's circuit
+(doc/design_notes.md, Clean-clone run C).
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
@@ -57,8 +59,8 @@ signoff/pending.
 | PCE at 50 ohm (stretch) | at least 88 % | 93.9 % | | | met |
 | residual on-delay, 50 ohm, cycles 100 to 116 | within 2 ns | +0.11 to +0.62 ns | +0.42 to +0.59 ns | +0.20 to +0.64 ns | met |
 | residual off-delay, 50 ohm, cycles 100 to 116 | within 2 ns | -2.13 to +1.28 ns | -1.73 to +0.95 ns | +0.72 to +1.37 ns | missed at tt |
-| sampler and amplifier offset, 20 samples | within 8 mV | -13.2 to +11.0 mV | -12.1 to +10.5 mV | -14.1 to +11.9 mV | missed |
-| the same, extracted, 20 samples | within 8 mV | -27.6 to +31.7 mV | -26.1 to +31.7 mV | -29.2 to +31.7 mV | missed |
+| sampler and amplifier offset, 20 samples (run C) | within 8 mV | -9.51 to +9.31 mV | -9.02 to +9.24 mV | -10.70 to +9.72 mV | missed |
+| the same, extracted, 20 samples (run C) | within 8 mV | -7.47 to +7.53 mV | -7.28 to +7.09 mV | -8.04 to +8.16 mV | missed at fast |
 | readout error after each step | within 5 mV | -3.31 to +2.82 mV | -2.71 to +1.94 mV | -178 to +1.86 mV | missed at fast |
 | pwm_ea phase margin in its network | at least 60 deg | 78.7 deg | 81.1 deg | 75.7 deg | met |
 | PWM loop phase margin, model | at least 50 deg | 74.3 deg | 58.9 deg | 59.0 deg | met |
@@ -82,8 +84,9 @@ zero current). At the fast corner forced 1X lifts V_O to 2.0 V and winds VC_ON u
 down through its drain-to-well junction, so the readout of VC_ON misses there (doc/design_notes.md,
 Control-voltage droop after FREEZE at fast). The model's PWM margin and its PCE at 200 ohm moved
 by up to 12 degrees and 1.3 points with block parameters that changed by under 0.05 %, so those
-figures resolve only to that much. The half side is drawn, clean in DRC and LVS, but its extracted
-offset misses the row, so the whole-circuit benches still simulate its schematic.
+figures resolve only to that much. The half side is drawn and clean in DRC and LVS, and its extracted
+offset misses the row by two of 120 values, but the whole-circuit benches still simulate its
+schematic (halfside_extracted_in_models in signoff/pending).
 
 ## Set-up and commands
 

@@ -901,9 +901,13 @@ design, so the run-time budget stays open.
 
 ## Readout buffer bias
 
+This change and the two in the next sections were made on their block benches and then taken
+out of the circuit again, because the whole-circuit runs made with them failed (see Clean-clone
+run C). They are kept here as the designs to bring back.
+
 The buffer took all of its current from a copy of IB_BUF. The bias block is a beta multiplier, so
 its current follows absolute temperature over the rppd resistance, and the buffer drew 28.6 uA at
-slow and 46.3 uA at fast against its 40 uA budget. IB_BUF now only starts a local loop (XMPR1,
+slow and 46.3 uA at fast against its 40 uA budget. The change lets IB_BUF only start a local loop (XMPR1,
 XMPR2, XRR) that sets 1 uA by a PMOS source-gate voltage across 0.7 Mohm of rppd. That voltage falls
 with temperature and at the fast corner as the resistor does, so the current holds within a few
 percent. The output pull-up drops from 26 to 20 uA. With less output gm at fast the nulling
@@ -1015,3 +1019,43 @@ startup_from_zero stays in signoff/pending.
 The first figures of this run read STU's rise as 0.08 us, because while V_O is a few millivolts
 STU and the gates sit near half of V_O and cross it without meaning. STU is latched, so the
 measurement now takes its last rise.
+
+## Clean-clone run C
+
+Run C is `.ci/run` on a clean clone of commit 93e5f91 with an empty HOME and seven slots, with
+the circuits of both changes above: the error amplifier's new window gating and wells, and the
+readout buffer, start-up block and clock comparator of the three sections before this one. The
+start-up run held the eighth core, and in its last 40 minutes up to seven diagnostic runs shared
+the machine, so its 6979 s say little about CI's length. It ended SIGNOFF FAIL for the whole
+circuit and SIGNOFF OPEN for the drawn half side. What it showed (schematic unless stated):
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| rectifier 50 ohm, V_O (V) | 1.795 to 1.822 | 1.814 to 1.833 | 1.760 to 1.795 |
+| rectifier 50 ohm, on-delay (ns) | +0.26 to +0.59 | +0.30 to +0.56 | -1.62 to +0.63 |
+| rectifier 50 ohm, off-delay (ns) | -2.26 to +1.10 | -1.93 to +0.97 | -1.51 to +1.26 |
+| rectifier 500 ohm, PCE (%) | 80.4 | 83.4 | 79.4 |
+| halfside_dc schematic, 20 samples (mV) | -9.51 to +9.31, 4 of 40 outside | -9.02 to +9.24, 3 outside | -10.70 to +9.72, 10 outside |
+| testmode | 'timestep too small' at 21.61 us (cycle 146) | readout -2.23 to +3.63 mV, V_O at most 1.861 V | 'timestep too small' at 8.48 us (cycle 58) |
+| model_check, transistor PCE at 200 ohm (%) | 90.59 | 90.69 | 84.32 (model 89.48, so +5.16 points) |
+| halfside_dc extracted, 20 samples (mV) | -7.47 to +7.53 | -7.28 to +7.09 | -8.04 to +8.16, 2 of 40 outside |
+
+Two of these would fail rows that the circuit met before: testmode_vo at tt and fast (no value),
+and model_pce at fast. Four copies of the fast model_check run, each with part of the change taken
+out again (`signoff sim signoff/tiarect.toml model_check --corner fast -j 1` in scratch worktrees),
+gave a transistor PCE of 88.10 % with the old clock comparator, 84.32 % with the old error
+amplifier, 84.33 % with the old start-up block and buffer, and 88.10 % with all three blocks of
+the buffer, start-up and clock change taken out. The clock comparator that keeps the first CLK1
+edge therefore costs about 4 points of PCE at 200 ohm and fast, which the block benches did not
+show. Its edge comes about 2 ns later, and CLK1 clears GS, so the likely cause is the later
+release of the shunt, not yet confirmed on a waveform.
+
+Both testmode stops came while the readout buffer was on (READ_EN rises with the forced phase),
+and every testmode run with the new buffer logged the rppd model's vmax warning on its 30 kohm
+nulling resistor. The rectifier runs, where the buffer is off, all ran through. So the buffer's
+new bias loop is the likely cause, though the stops themselves are the Newton restart described
+under Why the maximum step stays at 0.4 ns, and their cause is not recorded by ngspice.
+
+The three blocks were therefore put back to their earlier circuits, and the items stay listed
+(readout_buffer_current, startup_current, clock_first_edge, crossing_vo_low). The error
+amplifier's change stays.
