@@ -1059,3 +1059,9 @@ under Why the maximum step stays at 0.4 ns, and their cause is not recorded by n
 The three blocks were therefore put back to their earlier circuits, and the items stay listed
 (readout_buffer_current, startup_current, clock_first_edge, crossing_vo_low). The error
 amplifier's change stays.
+
+With the three blocks back at their earlier circuits, the present circuit ran testmode at fast
+(`signoff sim signoff/tiarect.toml testmode --corner fast -j 1`, schematic) through all 170 cycles:
+readouts -7.71 to +2.83 mV (run B -178 mV) and V_O at most 2.018 V. The rectifier runs at 500 ohm
+gave PCE 80.37, 83.48 and 79.44 % at tt, slow and fast. The 50 ohm runs and the testmode runs at
+tt and slow had not finished when this was written.
