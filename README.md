@@ -80,9 +80,10 @@ of an edge jumps between about +0.6 and -1.5 ns for sub-millivolt differences. T
 relative tolerance of the whole-circuit decks (5e-3, for run time) pushes more edges into the early
 mode: a reference run at 2e-3 gave -1.88 to +1.40 ns at tt (doc/design_notes.md, Off-delay near
 zero current). At the fast corner forced 1X lifts V_O to 2.0 V and winds VC_ON up to about
-1.71 V, and while the half sides sleep after FREEZE the error amplifier's output cascode leaks it
-down through its drain-to-well junction, so the readout of VC_ON misses there (doc/design_notes.md,
-Control-voltage droop after FREEZE at fast). The model's PWM margin and its PCE at 200 ohm moved
+1.71 V. In run B the error amplifier's output cascode then leaked it down through its drain-to-well
+junction while the half sides slept (-178 mV). With the cascode wells now on VO_CTL a testmode run
+of the present circuit at fast reads -7.71 to +2.83 mV, because VC_ON near V_O still follows V_O
+through capacitance (doc/design_notes.md, Control-voltage droop after FREEZE at fast). The model's PWM margin and its PCE at 200 ohm moved
 by up to 12 degrees and 1.3 points with block parameters that changed by under 0.05 %, so those
 figures resolve only to that much. The half side is drawn and clean in DRC and LVS, and its extracted
 offset misses the row by two of 120 values, but the whole-circuit benches still simulate its
