@@ -57,9 +57,13 @@ drive, 1.854 V).
 
 ## Characteristics
 
-Every figure comes from `.ci/run` on a clean clone of commit a45b4e2 (run B), with every block
-simulated from its schematic unless the column says extracted, and model figures from the averaged
-model with its parameters from block runs at the same corner. The whole circuit has not been
+Every figure comes from `.ci/run` on a clean clone of commit a45b4e2 (run B) unless its cell names
+another run, with every block simulated from its schematic unless the column says extracted, and
+model figures from the averaged model with its parameters from block runs at the same corner. The
+half side's error amplifier has changed since run B, so the path offsets come from run C (`.ci/run`
+on a clean clone of commit 93e5f91, whose half side is the present one), and the fast readout
+comes from a testmode run of the present circuit (`signoff sim signoff/tiarect.toml testmode
+--corner fast`, schematic). The whole circuit has not been
 simulated with the extracted half side yet, so the extracted column holds only the half side's own
 bench. Blank cells were not run.
 
@@ -78,8 +82,8 @@ bench. Blank cells were not run.
 | control current | 50 ohm, VO_CTL and DVDD | 177 | 216 | 252 | | uA |
 | control current | 500 ohm | 96 | 115 | 148 | | uA |
 | PMOS gate-drive current | 50 ohm | 546 | 533 | 482 | | uA |
-| path offset, 20 samples | halfside_dc | -12.1 to +10.5 | -13.2 to +11.0 | -14.1 to +11.9 | -29.2 to +31.7 over the three corners | mV |
-| readout error, 2 us after a step | 10 pF and 1 Mohm | -2.71 to +1.94 | -3.31 to +2.82 | -178 to +1.86 | | mV |
+| path offset, 20 samples | halfside_dc, run C | -9.02 to +9.24 | -9.51 to +9.31 | -10.70 to +9.72 | -7.28 to +7.09 (slow), -7.47 to +7.53 (typical), -8.04 to +8.16 (fast) | mV |
+| readout error, 2 us after a step | 10 pF and 1 Mohm | -2.71 to +1.94 | -3.31 to +2.82 | -7.71 to +2.83 (present circuit) | | mV |
 | highest V_O in forced 1X | test mode, 50 ohm | 1.861 | 1.939 | 2.018 | | V |
 | pwm_ea phase margin in its network | | 81.1 | 78.7 | 75.7 | | deg |
 | PWM loop phase margin | model, lower of 50 and 500 ohm | 58.9 | 74.3 | 59.0 | | deg |
