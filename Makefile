@@ -25,10 +25,24 @@ layout:
 pytest:
 	$(PYTHON) -m pytest
 
-# every configuration in signoff/, the whole circuit first; a failed one does not stop the next
-CONFIGS := signoff/tiarect.toml $(filter-out signoff/tiarect.toml %.limits.toml,$(wildcard signoff/*.toml))
+# Both configurations run at once and share the cores, three eighths to the drawn half side, whose
+# three whole-circuit runs would otherwise start only after the whole circuit's last run. With a
+# single core they run one after the other.
+HALFSIDE_JOBS := $(shell echo $$(( $(JOBS) * 3 / 8 > 0 ? $(JOBS) * 3 / 8 : 1 )))
+TIARECT_JOBS := $(shell echo $$(( $(JOBS) - $(HALFSIDE_JOBS) > 0 ? $(JOBS) - $(HALFSIDE_JOBS) : 1 )))
 signoff: cosim layout
-	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	mkdir -p build
+	status=0; \
+	if [ $(JOBS) -ge 2 ]; then \
+		signoff run signoff/halfside.toml -j $(HALFSIDE_JOBS) > build/halfside.signoff.log 2>&1 & halfside=$$!; \
+		signoff run signoff/tiarect.toml -j $(TIARECT_JOBS) || status=1; \
+		wait $$halfside || status=1; \
+		cat build/halfside.signoff.log; \
+	else \
+		signoff run signoff/tiarect.toml -j 1 || status=1; \
+		signoff run signoff/halfside.toml -j 1 || status=1; \
+	fi; \
+	exit $$status
 
 test: cosim layout pytest signoff
 

@@ -11,6 +11,7 @@ COLUMNS = ("vo", "ac1", "ac2", "iac1", "iac2", "iload", "gp1", "gp2", "gs", "ram
 MIN_RUN_CYCLES = 64
 CLOSING_CYCLES = 32
 DELAY_CYCLES = (100, 116)
+TURN_ON_FROM_CYCLE = 30
 MATCH_S = 30e-9
 REARM_V = 0.02
 
@@ -140,6 +141,36 @@ def edge_delays(wave, side, turn_on, cycles=DELAY_CYCLES):
     return found
 
 
+def half_cycles(time, ac, vo, start):
+    """Bounds of one side's half cycles from start to the end of the run, each ending where AC falls through V_O/2.
+
+    A turn-on that follows a turn-off before AC has gone low so lies in the same half cycle.
+    """
+    ends = node_crossings(time, ac - 0.5 * vo, -1)
+    return np.concatenate(([start], ends[ends > start], [time[-1]]))
+
+
+def turn_ons_per_conduction(time, ac, vo, gp, start, enabled=None):
+    """GP falls in each half cycle of one side from start on; enabled(times) selects the falls that count."""
+    falls = crossings_of(time, gp, 0.5 * vo, -1)
+    falls = falls[falls >= start]
+    if enabled is not None:
+        falls = falls[enabled(falls)]
+    return np.histogram(falls, bins=half_cycles(time, ac, vo, start))[0]
+
+
+def turn_ons_max(wave, side, cycle=TURN_ON_FROM_CYCLE):
+    """The most turn-ons of one side in any half cycle with GS low, from cycle 30; nan with none at all."""
+    time, vo = wave["time"], wave["vo"]
+
+    def bridge_rectifies(times):
+        return np.interp(times, time, wave["gs"]) < 0.5 * np.interp(times, time, vo)
+
+    counts = turn_ons_per_conduction(time, wave[f"ac{side}"], vo, wave[f"gp{side}"], cycle * CYCLE_S,
+                                     bridge_rectifies)
+    return int(np.max(counts)) if np.sum(counts) else float("nan")
+
+
 def nearest_gap(events, when):
     """Time from when to the nearest of events in ns, or nan if none lies within MATCH_S."""
     if len(events) == 0:
@@ -187,6 +218,7 @@ def figures(wave):
     found += [("icontrol_ua", 1e6 * (mean(wave, "ictl", start, stop) + mean(wave, "idvdd", start, stop))),
               ("idrive_ua", 1e6 * mean(wave, "idrv", start, stop)),
               ("gs_sets_max", gs_sets(wave, bounds[(bounds >= start) & (bounds <= stop)]))]
+    found += [("turn_ons_max", turn_ons_max(wave, side)) for side in (1, 2)]
     found += [("window_openings", count) for count in window_openings(wave, start, stop)]
     found += [("window_start_cycle", start / CYCLE_S), ("window_cycles", (stop - start) / CYCLE_S)]
     return found

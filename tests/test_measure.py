@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import rectifier, startup, testmode
+from measure import halfside_rearm, rectifier, startup, testmode
 from measure.waveforms import CYCLE_S, MeasurementError, crossings, integral, read_table
 
 STEP = 0.05e-9
@@ -110,6 +110,83 @@ def test_runt_turn_on_is_a_failed_figure():
     wave["ac1"] = np.full_like(wave["time"], 1.0)
     on = figure(rectifier.figures(wave), "delay_on_ns")
     assert any(np.isnan(on)) and not all(np.isnan(on))
+
+
+def add_turn_on(wave, side, cycle, start=0.33, stop=0.36):
+    """A second turn-on of one side after its turn-off, with AC still near V_O."""
+    time = wave["time"]
+    phase = time / CYCLE_S - cycle - 0.5 * (side - 1)
+    wave[f"gp{side}"] = np.where((phase >= start) & (phase < stop), 0.0, wave[f"gp{side}"])
+    return wave
+
+
+def test_one_turn_on_a_half_cycle_on_both_sides():
+    assert figure(rectifier.figures(rectifier_wave()), "turn_ons_max") == [1, 1]
+
+
+def test_second_turn_on_counts_on_its_own_side_in_both_orders():
+    assert figure(rectifier.figures(add_turn_on(rectifier_wave(), 2, 40)), "turn_ons_max") == [1, 2]
+    assert figure(rectifier.figures(add_turn_on(rectifier_wave(), 1, 90)), "turn_ons_max") == [2, 1]
+
+
+def test_turn_ons_before_cycle_30_or_in_0x_are_not_counted():
+    early = add_turn_on(rectifier_wave(), 1, 20)
+    assert figure(rectifier.figures(early), "turn_ons_max") == [1, 1]
+    shunted = add_turn_on(rectifier_wave(), 2, 50)
+    cycle = shunted["time"] / CYCLE_S
+    shunted["gs"] = np.where((cycle >= 50.8) & (cycle < 50.9), 1.8, 0.0)
+    assert figure(rectifier.figures(shunted), "turn_ons_max") == [1, 1]
+
+
+def test_side_that_never_turns_on_has_no_turn_on_figure():
+    wave = rectifier_wave()
+    wave["gp2"] = np.full_like(wave["time"], 1.8)
+    turn_ons = figure(rectifier.figures(wave), "turn_ons_max")
+    assert turn_ons[0] == 1 and np.isnan(turn_ons[1])
+
+
+def rearm_wave(release=0.27, extra=None, cycles=20):
+    """AC as side 1 of rectifier_wave; GP low from the turn-on at 0.2 T to an early release, and over extra."""
+    wave = rectifier_wave(cycles=cycles)
+    phase = (wave["time"] / CYCLE_S) % 1.0
+    low = (phase >= 0.2) & (phase < release)
+    if extra:
+        low |= (phase >= extra[0]) & (phase < extra[1])
+    return {"time": wave["time"], "ac": wave["ac1"], "vo": wave["vo"], "gp": np.where(low, 0.0, 1.8)}
+
+
+def test_rearm_known_answer():
+    found = dict(halfside_rearm.figures(rearm_wave()))
+    assert found["turn_ons_max"] == 1
+    # AC is 1.92 V at the release and falls from there
+    assert found["release_lift_mv"] == pytest.approx(120.0, abs=2.0)
+
+
+def test_rearm_second_turn_on_counts_and_lift_is_the_first_release():
+    found = dict(halfside_rearm.figures(rearm_wave(extra=(0.28, 0.29))))
+    assert found["turn_ons_max"] == 2
+    assert found["release_lift_mv"] == pytest.approx(120.0, abs=2.0)
+
+
+def test_rearm_release_below_vo_shows_no_lift():
+    found = dict(halfside_rearm.figures(rearm_wave(release=0.32)))
+    assert found["release_lift_mv"] < 0
+
+
+def test_rearm_without_a_release_fails():
+    wave = rearm_wave()
+    wave["gp"] = np.full_like(wave["time"], 1.8)
+    with pytest.raises(MeasurementError):
+        halfside_rearm.figures(wave)
+
+
+def test_rearm_reads_a_written_table(tmp_path, capsys):
+    wave = rearm_wave()
+    path = write_table(tmp_path / "halfside_rearm.txt", wave)
+    assert halfside_rearm.main([str(path)]) == 0
+    assert "turn_ons_max = 1" in capsys.readouterr().out
+    path.write_text("time ac vo\n0 1 1.8\n1e-9 1 1.8\n")
+    assert halfside_rearm.main([str(path)]) == 1
 
 
 def test_efficiency_is_output_over_input_of_both_sides():
