@@ -25,108 +25,110 @@ let mid = supply/2
 set vmax = $&supply
 set half = $&mid
 
+* Every trip is read on a slow ramp of AC in a transient. ARM is held on its gate
+* charge and set only when AC falls low, so a DC sweep would leave it undefined.
+
 * on-offset law, fine device alone (coarse held off at VC_OFF = vdd)
+* AC starts low, which arms the comparator, and rises at 0.25 mV/ns.
 alter vcoff $vmax
+alter VAC pwl = [ 0 -1.2 5.2u 0.1 ]
 alter vcon 0
-dc VAC -1.2 0.1 1m
-meas dc on_trip find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_trip - $vmax)
+tran 2n 5.2u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = -1000*(trip - $vmax)
 set on_offset_0v0_mv = $&result
 alter vcon 0.3
-dc VAC -1.2 0.1 1m
-meas dc on_trip find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_trip - $vmax)
+tran 2n 5.2u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = -1000*(trip - $vmax)
 set on_offset_0v3_mv = $&result
 alter vcon 0.6
-dc VAC -1.2 0.1 1m
-meas dc on_trip find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_trip - $vmax)
+tran 2n 5.2u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = -1000*(trip - $vmax)
 set on_offset_0v6_mv = $&result
 alter vcon 0.9
-dc VAC -1.2 0.1 1m
-meas dc on_trip find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_trip - $vmax)
+tran 2n 5.2u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = -1000*(trip - $vmax)
 set on_offset_0v9_mv = $&result
 alter vcon 1.2
-dc VAC -1.2 0.1 1m
-meas dc on_trip find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_trip - $vmax)
+tran 2n 5.2u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = -1000*(trip - $vmax)
 set on_offset_1v2_mv = $&result
 alter vcon $vmax
-dc VAC -1.2 0.1 1m
-meas dc on_trip find v(acs) when v(out)=$half cross=1
-let result = -1000*(on_trip - $vmax)
+tran 2n 5.2u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = -1000*(trip - $vmax)
 set on_offset_max_mv = $&result
-
-* off-offset law, on-offset shorted
-alter vson 0
-alter vsoff $vmax
-alter vcoff 0
-dc VAC -0.02 0.1 0.1m
-meas dc off_trip find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_trip - $vmax)
-set off_offset_0v0_mv = $&result
-alter vcoff 0.3
-dc VAC -0.02 0.1 0.1m
-meas dc off_trip find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_trip - $vmax)
-set off_offset_0v3_mv = $&result
-alter vcoff 0.6
-dc VAC -0.02 0.1 0.1m
-meas dc off_trip find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_trip - $vmax)
-set off_offset_0v6_mv = $&result
-alter vcoff 0.9
-dc VAC -0.02 0.1 0.1m
-meas dc off_trip find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_trip - $vmax)
-set off_offset_0v9_mv = $&result
-alter vcoff 1.2
-dc VAC -0.02 0.1 0.1m
-meas dc off_trip find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_trip - $vmax)
-set off_offset_1v2_mv = $&result
-
-* both networks shorted
-alter vsoff 0
-dc VAC -0.02 0.02 0.1m
-meas dc trip_zero find v(acs) when v(out)=$half cross=1
-let result = 1000*(trip_zero - $vmax)
-set zero_offset_mv = $&result
-
-* coarse to off ratio where the off-loop settles, systematic part removed
+* coarse law where the off-loop settles
 * Near cut-off both devices are in weak inversion and the ratio says little, so
 * it is taken at two levels inside the off-loop's working range.
-alter vcoff 0.4
-alter vson $vmax
-alter vsoff 0
 alter vcon $vmax
-dc VAC -1.2 0.1 1m
-meas dc coarse_trip find v(acs) when v(out)=$half cross=1
-let result = -1000*(coarse_trip - $vmax)
+alter vcoff 0.4
+tran 2n 5.2u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = -1000*(trip - $vmax)
 set coarse_0v4_mv = $&result
+alter vcoff 0.7
+tran 2n 5.2u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = -1000*(trip - $vmax)
+set coarse_0v7_mv = $&result
+* both networks shorted, AC rising at 0.05 mV/ns near VO
 alter vson 0
-alter vsoff $vmax
-dc VAC -0.02 0.1 0.1m
-meas dc off_trip find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_trip - $vmax)
+alter VAC pwl = [ 0 -1.2 10n -1.2 20n -0.05 2.02u 0.05 ]
+tran 2n 2.02u 0 2n
+meas tran trip find v(acs) when v(out)=$half rise=1
+let result = 1000*(trip - $vmax)
+set zero_offset_mv = $&result
+
+* off-offset law, on-offset shorted
+* Each off trip is read as AC falls at 0.05 mV/ns through a conduction that starts
+* from AC low, as before a real turn-off. S_OFF rises once OUT is high, as GP's
+* fall raises it; ARM then clears and S_OFF holds the output.
+alter vcon 0
+alter VAC pwl = [ 0 -1.2 10n -1.2 20n 0.1 40n 0.1 2.44u -0.02 ]
+alter vsoff pwl = [ 0 0 30n 0 31n $vmax ]
+alter vcoff 0
+tran 2n 2.44u 0 2n
+meas tran trip find v(acs) when v(out)=$half fall=1
+let result = 1000*(trip - $vmax)
+set off_offset_0v0_mv = $&result
+alter vcoff 0.3
+tran 2n 2.44u 0 2n
+meas tran trip find v(acs) when v(out)=$half fall=1
+let result = 1000*(trip - $vmax)
+set off_offset_0v3_mv = $&result
+alter vcoff 0.6
+tran 2n 2.44u 0 2n
+meas tran trip find v(acs) when v(out)=$half fall=1
+let result = 1000*(trip - $vmax)
+set off_offset_0v6_mv = $&result
+alter vcoff 0.9
+tran 2n 2.44u 0 2n
+meas tran trip find v(acs) when v(out)=$half fall=1
+let result = 1000*(trip - $vmax)
+set off_offset_0v9_mv = $&result
+alter vcoff 1.2
+tran 2n 2.44u 0 2n
+meas tran trip find v(acs) when v(out)=$half fall=1
+let result = 1000*(trip - $vmax)
+set off_offset_1v2_mv = $&result
+alter vcoff 0.4
+tran 2n 2.44u 0 2n
+meas tran trip find v(acs) when v(out)=$half fall=1
+let result = 1000*(trip - $vmax)
 set off_0v4_mv = $&result
+alter vcoff 0.7
+tran 2n 2.44u 0 2n
+meas tran trip find v(acs) when v(out)=$half fall=1
+let result = 1000*(trip - $vmax)
+set off_0v7_mv = $&result
+* coarse to off ratio, systematic part removed
 let result = ($coarse_0v4_mv + $zero_offset_mv)/($off_0v4_mv - $zero_offset_mv)
 set coarse_ratio_0v4 = $&result
-alter vcoff 0.7
-alter vson $vmax
-alter vsoff 0
-alter vcon $vmax
-dc VAC -1.2 0.1 1m
-meas dc coarse_trip find v(acs) when v(out)=$half cross=1
-let result = -1000*(coarse_trip - $vmax)
-set coarse_0v7_mv = $&result
-alter vson 0
-alter vsoff $vmax
-dc VAC -0.02 0.1 0.1m
-meas dc off_trip find v(acs) when v(out)=$half cross=1
-let result = 1000*(off_trip - $vmax)
-set off_0v7_mv = $&result
 let result = ($coarse_0v7_mv + $zero_offset_mv)/($off_0v7_mv - $zero_offset_mv)
 set coarse_ratio_0v7 = $&result
 

@@ -46,15 +46,34 @@ XRO3 S3 VC_OFF AC VO_CTL sg13_hv_pmos w=18u l=1u $ twin of XRO2
 XSW2 S2 S_OFF AC VO_CTL sg13_hv_pmos w=20u l=0.4u $ shorts the network, 2 mV left at 6 uA
 XSW3 S3 S_OFF AC VO_CTL sg13_hv_pmos w=20u l=0.4u $ twin of XSW2
 
-* output logic, OUT = X and EN
+* re-arm
+* After a turn-off the gate's kick, or the body diode after an early release, can
+* lift AC above VO again. ARM is cleared once MP conducts and set again only when
+* AC falls through ACL's threshold, well below VO, so MP turns on at most once a
+* half cycle. Between those events ARM holds on its gate charge, for up to a half
+* cycle in 1X. It has no keeper, so no regenerative loop is added to the edges.
+XALP ACL AC VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ trips at 0.75 V at every corner, well below VO
+XALN ACL AC VSS VSS sg13_hv_nmos w=2u l=0.45u $ trips at 0.75 V at every corner, well below VO
+XAMP ACH ACL VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ minimum inverter
+XAMN ACH ACL VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
+XSET ARM ACH VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ sets ARM within a few ns of AC falling
+XCLR1 ARM OUT ARM_MID VSS sg13_hv_nmos w=1u l=0.45u $ clears ARM once GP has followed OUT
+XCLR2 ARM_MID S_OFF VSS VSS sg13_hv_nmos w=1u l=0.45u $ clears ARM once GP has followed OUT
+
+* output logic, OUT = X and EN and (ARM or S_OFF)
+* S_OFF, high while MP conducts, keeps OUT following X after ARM is cleared.
 XI1P XB X VO_CTL VO_CTL sg13_hv_pmos w=1u l=0.4u $ small load on X
 XI1N XB X VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ small load on X
-XI2P XS XB VO_CTL VO_CTL sg13_hv_pmos w=3u l=0.4u $ taper 3
-XI2N XS XB VSS VSS sg13_hv_nmos w=1.5u l=0.45u $ taper 3
+XI2P XS XB VO_CTL VO_CTL sg13_hv_pmos w=4u l=0.4u $ taper 3.5
+XI2N XS XB VSS VSS sg13_hv_nmos w=2u l=0.45u $ taper 3.5
 XNAP NX XS VO_CTL VO_CTL sg13_hv_pmos w=6u l=0.4u $ taper 3
 XNBP NX EN VO_CTL VO_CTL sg13_hv_pmos w=6u l=0.4u $ taper 3
-XNAN NX XS MID VSS sg13_hv_nmos w=6u l=0.45u $ series pair doubled
-XNBN MID EN VSS VSS sg13_hv_nmos w=6u l=0.45u $ series pair doubled
+XNCP NX ARM NX_STACK VO_CTL sg13_hv_pmos w=2u l=0.4u $ pulls up only while neither ARM nor S_OFF
+XNDP NX_STACK S_OFF VO_CTL VO_CTL sg13_hv_pmos w=2u l=0.4u $ pulls up only while neither ARM nor S_OFF
+XNAN NX XS MID VSS sg13_hv_nmos w=9u l=0.45u $ three in series at 9 um pull NX down as fast as a 6 um pair
+XNBN MID EN MID2 VSS sg13_hv_nmos w=9u l=0.45u $ three in series at 9 um pull NX down as fast as a 6 um pair
+XNCN MID2 ARM VSS VSS sg13_hv_nmos w=9u l=0.45u $ three in series at 9 um pull NX down as fast as a 6 um pair
+XNDN MID2 S_OFF VSS VSS sg13_hv_nmos w=9u l=0.45u $ holds OUT through conduction
 XI3P OUT NX VO_CTL VO_CTL sg13_hv_pmos w=24u l=0.4u $ drives the 0.1 pF gate driver input
 XI3N OUT NX VSS VSS sg13_hv_nmos w=12u l=0.45u $ drives the 0.1 pF gate driver input
 .ends comparator

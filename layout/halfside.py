@@ -728,10 +728,16 @@ def comparator(n):
         nmos("XMN4", n("Y Y VSS VSS"), 2, 0.45),
         nmos("XMN5", n("X Y VSS VSS"), 2, 0.45),
         nmos("XMCL", n("VO_CTL VO_CTL GR VSS"), 2, 0.45),
+        nmos("XALN", n("ACL AC VSS VSS"), 2, 0.45),
+        nmos("XAMN", n("ACH ACL VSS VSS"), 0.5, 0.45),
+        nmos("XCLR1", n("ARM OUT ARM_MID VSS"), 1, 0.45),
+        nmos("XCLR2", n("ARM_MID S_OFF VSS VSS"), 1, 0.45),
         nmos("XI1N", n("XB X VSS VSS"), 0.5, 0.45),
-        nmos("XI2N", n("XS XB VSS VSS"), 1.5, 0.45),
-        nmos("XNAN", n("NX XS MID VSS"), 6, 0.45),
-        nmos("XNBN", n("MID EN VSS VSS"), 6, 0.45),
+        nmos("XI2N", n("XS XB VSS VSS"), 2, 0.45),
+        nmos("XNAN", n("NX XS MID VSS"), 9, 0.45),
+        nmos("XNBN", n("MID EN MID2 VSS"), 9, 0.45),
+        nmos("XNCN", n("MID2 ARM VSS VSS"), 9, 0.45),
+        nmos("XNDN", n("MID2 S_OFF VSS VSS"), 9, 0.45),
         nmos("XI3N", n("OUT NX VSS VSS"), 12, 0.45, 2),
     ]
     # both pairs share one array and its three dummies
@@ -739,10 +745,15 @@ def comparator(n):
     pairs += abba("p", ("XMP3", n("GR GR S3 VO_CTL")), ("XMP4", n("Y GR S4 VO_CTL")), "VO_CTL", 4, 0.4)[1:]
     logic = [
         pmos("XAWP", n("AWAKE_B AWAKE VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XALP", n("ACL AC VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XAMP", n("ACH ACL VO_CTL VO_CTL"), 1, 0.4),
+        pmos("XSET", n("ARM ACH VO_CTL VO_CTL"), 1, 0.4),
         pmos("XI1P", n("XB X VO_CTL VO_CTL"), 1, 0.4),
-        pmos("XI2P", n("XS XB VO_CTL VO_CTL"), 3, 0.4),
+        pmos("XI2P", n("XS XB VO_CTL VO_CTL"), 4, 0.4),
         pmos("XNAP", n("NX XS VO_CTL VO_CTL"), 6, 0.4),
         pmos("XNBP", n("NX EN VO_CTL VO_CTL"), 6, 0.4),
+        pmos("XNCP", n("NX ARM NX_STACK VO_CTL"), 2, 0.4),
+        pmos("XNDP", n("NX_STACK S_OFF VO_CTL VO_CTL"), 2, 0.4),
         pmos("XI3P", n("OUT NX VO_CTL VO_CTL"), 24, 0.4, 2),
     ]
     on_offset = [
