@@ -238,6 +238,12 @@ revised plan.
        itself stalled gmin stepping at slow with false singular refactors, so the whole-circuit
        decks use the default sparse solver.
      - signoff's report of every bench; every corner converges by dynamic gmin stepping
+   * - D7
+     - Drawn half side, 50 ohm. A kick or early release lifts AC above V_O after turn-off; the
+       comparator, re-armed at once, turns MP on again.
+     - high
+     - Re-armed only after AC falls below 0.75 V.
+     - turn_ons and rearm rows
    * - M1
      - The whole-circuit decks started the type-II network from values read off earlier runs for
        each corner and load.

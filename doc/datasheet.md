@@ -11,14 +11,16 @@ and C_L carries the load. A PWM loop at one sixteenth of the carrier sets the sh
 held without a regulator. At light load a 1X burst lasts at least three whole carrier cycles, and whole
 PWM periods are skipped when the load needs less.
 
-The comparators' delays are corrected in voltage mode. Each comparator trips early by an offset
-that PMOS devices working as resistors set in its input branches. A sampler holds the
-level-shifted AC node and V_O at each switching edge, and a windowed error amplifier moves the
-control voltage of that edge (VC_ON or VC_OFF) by a small step. A late turn-on leaves AC above V_O
-at the on-sample and raises VC_ON, and a late turn-off leaves AC below V_O at the off-sample and
-raises VC_OFF. VC_OFF also drives a coarse on-offset device, so the on-loop can recover from a
-large turn-on error. A production test mode reads the four control voltages out through a buffer,
-so a tester can tell a mismatched sampler from a weak power device.
+The comparators' delays are corrected in voltage mode. Each comparator trips early by an offset that
+PMOS devices working as resistors set in its input branches. After a turn-off it is armed again only
+once AC has fallen below about 0.75 V, so each PMOS turns on once a half cycle, even when the gate's
+kick or the body diode lifts AC above V_O. A sampler holds the level-shifted AC node and V_O at each
+switching edge, and a windowed error amplifier moves the control voltage of that edge (VC_ON or
+VC_OFF) by a small step. A late turn-on leaves AC above V_O at the on-sample and raises VC_ON, and a
+late turn-off leaves AC below V_O at the off-sample and raises VC_OFF. VC_OFF also drives a coarse
+on-offset device, so the on-loop can recover from a large turn-on error. A production test mode
+reads the four control voltages out through a buffer, so a tester can tell a mismatched sampler from
+a weak power device.
 
 ## Pins
 
@@ -57,46 +59,47 @@ drive, 1.854 V).
 
 ## Characteristics
 
-Every figure comes from `.ci/run` on a clean clone of commit a45b4e2 (run B) unless its cell names
-another run, with every block simulated from its schematic unless the column says extracted, and
-model figures from the averaged model with its parameters from block runs at the same corner. The
-half side's error amplifier has changed since run B, so the path offsets come from run C (`.ci/run`
-on a clean clone of commit 93e5f91, whose half side is the present one), and the fast readout
-comes from a testmode run of the present circuit (`signoff sim signoff/tiarect.toml testmode
---corner fast`, schematic). The whole circuit has not been
-simulated with the extracted half side yet, so the extracted column holds only the half side's own
-bench. Blank cells were not run.
+Every figure comes from run D, `make test` with the circuit of commit e752b48 on eight slots (in
+the working tree, not a clean clone), with every block simulated from its schematic unless the
+column says extracted, and model figures from the averaged model with its parameters from block
+runs at the same corner. The extracted column holds the half side's own benches and the whole
+circuit at 50 ohm with both half sides drawn and extracted, which runs for the turn-on row only;
+its fast run stopped with 'timestep too small' at cycle 94.6, and the figures up to there are
+marked. Blank cells were not run.
 
 | figure | condition | slow | typical | fast | extracted | unit |
 |---|---|---|---|---|---|---|
-| V_O, ripple included | 50 ohm, last 32 cycles | 1.790 to 1.824 | 1.795 to 1.822 | 1.758 to 1.797 | | V |
-| V_O, ripple included | 500 ohm, last 32 cycles | 1.803 to 1.819 | 1.794 to 1.811 | 1.800 to 1.817 | | V |
-| mean V_O | 50 ohm, last two PWM periods | 1.814 | 1.810 | 1.779 | | V |
-| mean V_O | 500 ohm, burst to burst | 1.817 | 1.814 | 1.811 | | V |
-| PCE | 50 ohm | 94.3 | 93.9 | 92.8 | | % |
-| PCE | 200 ohm | 90.7 | 90.4 | 88.1 | | % |
-| PCE | 500 ohm, burst to burst | 83.5 | 80.4 | 79.4 | | % |
-| VCR | 50 ohm | 92.4 | 91.4 | 90.7 | | % |
-| residual on-delay | 50 ohm, cycles 100 to 116 | +0.42 to +0.59 | +0.11 to +0.62 | +0.20 to +0.64 | | ns |
-| residual off-delay | 50 ohm, cycles 100 to 116 | -1.73 to +0.95 | -2.13 to +1.28 | +0.72 to +1.37 | | ns |
-| control current | 50 ohm, VO_CTL and DVDD | 177 | 216 | 252 | | uA |
+| V_O, ripple included | 50 ohm, last 32 cycles | 1.790 to 1.824 | 1.795 to 1.822 | 1.758 to 1.797 | 1.797 to 1.831 (slow), 1.799 to 1.823 (typical), 1.756 to 1.794 (fast, to cycle 94.6) | V |
+| V_O, ripple included | 500 ohm, last 32 cycles | 1.802 to 1.819 | 1.794 to 1.810 | 1.800 to 1.817 | | V |
+| mean V_O | 50 ohm, last two PWM periods | 1.814 | 1.810 | 1.779 | 1.821 (slow), 1.811 (typical) | V |
+| mean V_O | 500 ohm, burst to burst | 1.822 | 1.814 | 1.811 | | V |
+| PCE | 50 ohm | 94.3 | 93.9 | 92.8 | 94.0 (slow), 93.8 (typical) | % |
+| PCE | 200 ohm | 90.7 | 90.3 | 88.1 | | % |
+| PCE | 500 ohm, burst to burst | 83.5 | 80.3 | 79.4 | | % |
+| VCR | 50 ohm | 92.7 | 91.0 | 90.9 | 85.9 (slow), 83.3 (typical) | % |
+| residual on-delay | 50 ohm, cycles 100 to 116 | +0.42 to +0.64 | +0.17 to +0.57 | +0.15 to +0.62 | +1.07 to +1.52 (slow), +0.78 to +1.22 (typical) | ns |
+| residual off-delay | 50 ohm, cycles 100 to 116 | -1.89 to +0.97 | -2.48 to +1.13 | -1.49 to +1.20 | -5.92 to +1.69 (slow), -6.30 to +0.71 (typical) | ns |
+| PMOS turn-ons in a half cycle | 50 ohm, 1X, from cycle 30, most of either side | 1 | 1 | 1 | 1 (slow), 1 (typical), 1 (fast, to cycle 94.6) | |
+| PMOS turn-ons in a half cycle | re-arm bench, VC_OFF held at 1.1 and 1.3 V | 1 | 1 | 1 | 1 at every corner | |
+| control current | 50 ohm, VO_CTL and DVDD | 179 | 218 | 254 | 193 (slow), 233 (typical) | uA |
 | control current | 500 ohm | 96 | 115 | 148 | | uA |
-| PMOS gate-drive current | 50 ohm | 546 | 533 | 482 | | uA |
-| path offset, 20 samples | halfside_dc, run C | -9.02 to +9.24 | -9.51 to +9.31 | -10.70 to +9.72 | -7.28 to +7.09 (slow), -7.47 to +7.53 (typical), -8.04 to +8.16 (fast) | mV |
-| readout error, 2 us after a step | 10 pF and 1 Mohm | -2.71 to +1.94 | -3.31 to +2.82 | -7.71 to +2.83 (present circuit) | | mV |
+| PMOS gate-drive current | 50 ohm | 548 | 534 | 482 | 530 (slow), 541 (typical), 468 (fast, to cycle 94.6) | uA |
+| path offset, 20 samples | halfside_dc | -9.03 to +9.19 | -9.54 to +9.31 | -10.71 to +9.70 | -13.16 to +3.30 (slow), -13.62 to +3.37 (typical), -14.62 to +4.00 (fast) | mV |
+| readout error, 2 us after a step | 10 pF and 1 Mohm | -2.22 to +1.95 | -1.87 to +2.62 | -7.44 to +3.20 | | mV |
 | highest V_O in forced 1X | test mode, 50 ohm | 1.861 | 1.939 | 2.018 | | V |
 | pwm_ea phase margin in its network | | 81.1 | 78.7 | 75.7 | | deg |
-| PWM loop phase margin | model, lower of 50 and 500 ohm | 58.9 | 74.3 | 59.0 | | deg |
-| V_O dip and recovery, 500 to 50 ohm | model | 119, 98 | 132, 78 | 148, 96 | | mV, us |
-| V_O dip and recovery, k 0.2 to 0.1 | model, 100 ohm | 28, 54 | 32, 51 | 36, 47 | | mV, us |
-| model PCE less transistor PCE | 200 ohm | +2.18 | +2.26 | +2.73 | | pp |
+| PWM loop phase margin | model, lower of 50 and 500 ohm | 58.4 | 58.1 | 65.9 | | deg |
+| V_O dip and recovery, 500 to 50 ohm | model | 109, 100 | 131, 78 | 150, 73 | | mV, us |
+| V_O dip and recovery, k 0.2 to 0.1 | model, 100 ohm | 28, 50 | 33, 56 | 38, 45 | | mV, us |
+| model PCE less transistor PCE | 200 ohm | +1.09 | +2.28 | +1.40 | | pp |
 | readout buffer phase margin | mux, 10 pF, 1 Mohm | 73.2 | 70.5 | 67.4 | | deg |
 | STU threshold | V_O rising | 1.285 | 1.208 | 1.136 | | V |
 | bias start-up | after a 10 us ramp of V_O | 7.1 | 6.5 | 5.9 | | us |
 | mode controller | worst setup and hold slack at 10 MHz, 5 % derate | +0.92 hold | | +0.10 hold | | ns |
 
 The specification's rows that these figures miss (the off-delay at tt, the offset, the readout at
-fast) are listed with their causes in the project's open items.
+fast) and the turn-on count of the drawn half sides at fast, whose run stopped, are listed with
+their causes in the project's open items.
 
 ## Operation
 
@@ -156,7 +159,7 @@ RST_N from V_O as a host would.
 
 ## Main curves
 
-The curves are drawn by `make plots` from the typical-corner runs of run B, schematic, and the
+The curves are drawn by `make plots` from the typical-corner runs of run D, schematic, and the
 drawn half side by `layout/snapshot.py` after `make layout`.
 
 ![mean V_O and PCE against R_L](img/load_sweep.png)
@@ -190,7 +193,7 @@ forced cycles. FREEZE then rises, and each grey line is a read, 2 us after a mux
 
 ![drawn half side](img/halfside_layout.png)
 
-The drawn half side (115,708 um2), with the hold capacitors in common-centroid squares and the
+The drawn half side (319.0 by 355.2 um, 112,260 um2 by signoff's area figure), with the hold capacitors in common-centroid squares and the
 input pairs interdigitated.
 
 The start-up from V_O = 0 is built as `make startup-zero`, but its one run so far was stopped by

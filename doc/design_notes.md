@@ -881,7 +881,8 @@ to free its core for CI.
 The redrawn half side has not run in a whole-circuit bench yet. Because a stop of this kind makes
 every row of that run unmeasured, the configuration keeps the half side's schematic until the
 extracted runs have been seen through at every corner (halfside_extracted_in_models in
-signoff/pending).
+signoff/pending). The turn-on row now runs it with the extracted half sides (Second turn-on after a
+turn-off).
 
 ## Why the maximum step stays at 0.4 ns
 
@@ -1065,3 +1066,143 @@ With the three blocks back at their earlier circuits, the present circuit ran te
 readouts -7.71 to +2.83 mV (run B -178 mV) and V_O at most 2.018 V. The rectifier runs at 500 ohm
 gave PCE 80.37, 83.48 and 79.44 % at tt, slow and fast. The 50 ohm runs and the testmode runs at
 tt and slow had not finished when this was written.
+
+## Second turn-on after a turn-off
+
+After every turn-off the comparator was armed again at once, with both offset networks shorted.
+When a turn-off came at or before the current's zero, as at the first edge of a 1X burst, the
+gate's kick or the body diode lifted AC above V_O, and the comparator turned MP on again while the
+tank swung below V_O, so current flowed back from V_O. With the schematic half side this happened
+at about one burst start in seven; with the drawn half side, whose first edge of a burst comes
+earlier, at most burst starts, and at fast the off-loop then sampled the extra edge, wound side 2's
+VC_OFF up to 1.3 V and held that side in two or three turn-ons a half cycle. The delay rows read
+cycles 100 to 116 only, and the whole-circuit benches simulated the schematic, so neither showed it.
+
+Two rows of the project's own now look for it. measure/rectifier.py counts the turn-ons (GP falls)
+of each side in every half cycle of 1X from cycle 30 to the end, a half cycle ending where AC falls
+through V_O/2, and the turn_ons row holds the most at one at 50 ohm: in signoff/tiarect.toml with
+the schematic half sides, and in signoff/halfside.toml with the extracted ones. benches/halfside_rearm.sp
+drives one half side, its gate driver and the power stage from a sinusoidal coil current across the
+tank for 20 cycles, with VC_OFF held at 1.1 V (MP released several ns early) or 1.3 V (near the peak
+of the pulse), as a wound-up off-loop would hold it. The rearm row allows one turn-on a half cycle
+there, and rearm_stress requires every first release to leave AC at least 20 mV above V_O, without
+which the bench would show nothing. With the comparator of commit 93d86ef these rows read:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| halfside_rearm turn-ons, VC_OFF 1.1 / 1.3 V, schematic | 3 / 5 | 4 / 4 | 3 / 5 |
+| the same, extracted | 2 / 3 | 2 / 2 | 2 / 3 |
+| rectifier 50 ohm turn_ons_max, schematic / drawn half sides | 1 / 2 | 1 / 2 | 1 / 3 |
+
+The drawn fast run of that circuit also drew 977 uA of gate drive (VCR 69.6 %) and found no on-edge
+for its delay window. Its analysis took 42.5, 39.2 and 38.9 minutes at tt, slow and fast, and the
+schematic 50 ohm runs 33.8, 32.7 and 31.1 minutes (`signoff sim`, eight runs at once).
+
+The comparator now has an ARM node. An inverter on AC (XALP, XALN) trips at 0.756, 0.769 and 0.746 V
+at tt, slow and fast, and through a second inverter and XSET it sets ARM once AC has fallen that far
+below V_O. XCLR1 and XCLR2 clear ARM once MP conducts (OUT and S_OFF high), and the output is
+OUT = X and EN and (ARM or S_OFF), so S_OFF keeps OUT following X through the conduction, and after
+the turn-off nothing turns MP on until AC has gone low. ARM holds on its gate charge between those
+events and has no keeper.
+
+Attempts:
+
+1. A static latch, ARM_B = NOR(ACL, ARM) and ARM = NOT(S_OFF and OUT or ARM_B), with the output
+   holding itself (OUT = X and EN and (ARM or OUT)). It met rearm and rearm_stress at every corner,
+   schematic and extracted (one turn-on, lift 460 to 806 mV schematic, 42 to 678 mV extracted), and
+   the drawn 50 ohm runs gave one turn-on a half cycle. But three of twelve schematic whole-circuit
+   runs at the 0.4 ns maximum step stopped with 'timestep too small': rectifier 50 ohm at tt (11.11 us)
+   and fast (9.36 us), testmode at tt (13.65 us). A 0.35 ns step took the three 50 ohm runs through but moved the
+   slow off-delay to -2.04 ns, outside the row that it meets, and the drawn tt run stopped at 7.45 us.
+   abstol 1e-11 and vntol 5e-5 took the 50 ohm runs through but gave -2.14 ns at slow and a V_O drift
+   of -18.2 mV, and testmode at tt stopped at 13.06 us. itl4 = 50 did not move the stops.
+2. The latch cleared by S_OFF and NX, without the output holding itself: the 50 ohm fast run
+   stopped at 5.88 us; tt, slow and the three drawn runs ran through.
+3. The ARM node without a keeper, the output held by S_OFF (kept). Figures below. Its
+   drawn run at fast stopped too (see below).
+
+The first two both added a regenerative loop beside the comparator's edges, and the readout
+buffer's bias loop and the clock comparator's catch-up, which stopped runs the same way, added
+feedback loops too (Clean-clone run C). The kept circuit adds no latch of its own: OUT is held
+through the gate driver and S_OFF, a loop as slow as GP. Its twelve schematic
+whole-circuit runs of run D all went through, but its drawn run at fast stopped (below), so the
+change lowered the rate of these stops in these runs without removing them. ngspice records no
+cause for them, and a stop moves or vanishes with any small change of the deck, so this is a
+reading of which runs stopped, not a proof.
+
+The kept circuit on the re-arm bench in run D (below), turn-ons a half cycle and the lift of AC
+above V_O after the first release:
+
+| halfside_rearm, VC_OFF 1.1 / 1.3 V | tt | slow | fast |
+|---|---|---|---|
+| schematic, turn-ons | 1 / 1 | 1 / 1 | 1 / 1 |
+| schematic, lift (mV) | 615 / 754 | 790 / 806 | 460 / 688 |
+| extracted, turn-ons | 1 / 1 | 1 / 1 | 1 / 1 |
+| extracted, lift (mV) | 288 / 678 | 556 / 612 | 62 / 617 |
+
+At the four crossings (`signoff sim benches/crossings.toml comparator_offset halfside_rearm`,
+schematic) the re-arm bench gives one turn-on a half cycle with lifts of 689 to 817 mV at 1.3 V.
+
+benches/comparator_offset.sp now reads every trip on a slow transient ramp of AC, because ARM is set
+only when AC falls low and a DC sweep would leave it undefined. The same bench on the comparator of
+commit 93d86ef and on the present one (`signoff sim` with a scratch configuration that adds this
+bench to signoff/tiarect.toml, schematic, tt / slow / fast):
+
+| figure | 93d86ef | present |
+|---|---|---|
+| offset with both networks shorted (mV) | +1.09 / -2.49 / +3.37 | +1.13 / -2.44 / +3.40 |
+| on-offset at VC_ON = VO (mV) | 826.4 / 720.3 / 910.9 | 826.2 / 720.1 / 910.5 |
+| off-offset at VC_OFF = 1.2 V (mV) | 42.9 / 52.0 / 29.4 | 42.8 / 51.9 / 29.3 |
+| on-delay with offsets near zero (ns) | 1.48 / 1.53 / 1.45 | 1.51 / 1.56 / 1.48 |
+| off-delay with offsets near zero (ns) | 3.84 / 4.98 / 3.20 | 4.02 / 5.21 / 3.36 |
+| quiescent current (uA) | 25.3 / 23.0 / 27.6 | 26.0 / 23.6 / 28.6 |
+
+The off edge is 0.16 to 0.23 ns slower, because NX is now pulled down through three devices in
+series. The half side is redrawn with the eleven devices of the re-arm path and the wider output
+NAND: DRC clean, LVS match, 112,260 um2 (111,360 um2 before), 310 extracted devices (299 before).
+
+Run D is `make test` with the circuit of commit e752b48 in the working tree (not a clean clone),
+eight slots, 71 minutes of wall time and 447 CPU-minutes. It ended SIGNOFF FAIL for the whole
+circuit only because the pending row of the re-arm row no longer failed, and SIGNOFF OPEN for the
+drawn half side. Every row that the whole circuit met before met again, and the schematic offset
+samples stayed within 0.05 mV of run C. What changed (schematic unless stated):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| rectifier 50 ohm, turn_ons_max, schematic | 1 | 1 | 1 |
+| the same, drawn half sides | 1 | 1 | stopped at cycle 94.6 |
+| rectifier 50 ohm, V_O (V) | 1.795 to 1.822 | 1.790 to 1.824 | 1.758 to 1.797 |
+| rectifier 50 ohm, on-delay (ns) | +0.17 to +0.57 | +0.42 to +0.64 | +0.15 to +0.62 |
+| rectifier 50 ohm, off-delay (ns) | -2.48 to +1.13 | -1.89 to +0.97 | -1.49 to +1.20 |
+| rectifier 50 ohm, drawn, off-delay (ns) | -6.30 to +0.71 | -5.92 to +1.69 | |
+| rectifier 50 ohm, PMOS gate drive (uA) | 534 | 548 | 482 |
+| rectifier 500 ohm, PCE (%) | 80.3 | 83.5 | 79.4 |
+| testmode readout (mV) | -1.87 to +2.62 | -2.22 to +1.95 | -7.44 to +3.20 |
+| model_check, model PCE less transistor PCE (pp) | +2.28 | +1.09 | +1.40 |
+| halfside_dc extracted, 20 samples (mV) | -13.62 to +3.37 | -13.16 to +3.30 | -14.62 to +4.00 |
+
+The extracted offsets moved because the samples are new draws, not because the paths changed. Each
+sample's seed draws mismatch device by device in the order of the netlist. The schematic keeps its
+order, but the redrawn comparator changes the order of the extracted devices from the 13th device
+on, so almost every device of the paths gets another draw. The spread is that of run C (sigma 3.6
+to 4.0 mV a path); with a mean near -2.2 mV about 6 % of values are expected outside 8 mV, and run D
+has 8 of 120 outside against 2 in run C. The row was met at tt and slow in run C only by those draws.
+
+The drawn fast run stopped with 'timestep too small' at 13.95 us, 6 ns after GS falls at the end of
+a 0X stretch, with xdut.out1 as the trouble node. A copy of the run's deck that also saves side 1's
+comparator nodes stopped at the same time: X, XS, OUT, ARM, EN and AWAKE were all settled there,
+with AC1 at -0.66 V and rising slowly, so the stop is not at an edge of the comparator. Up to the
+stop (cycles 30 to 94.6, `python3 -m measure.rectifier` on its waveform) both sides turn on once a
+half cycle, with 468 uA of gate drive against 977 uA with the comparator of 93d86ef.
+A copy of the same deck with a 0.35 ns maximum step, which the configuration does not use, ran
+through all 118 cycles in 33.4 minutes: one turn-on a half cycle on both sides, V_O 1.758 to
+1.794 V, PCE 92.8 %, 513 uA of gate drive, on-delay +0.62 to +0.97 ns and off-delay -13.83 to
++2.05 ns. The drawn half side's turn-off thus comes far too early at fast, as it does by up to
+6.3 ns at tt and slow; the re-arm keeps that early release from turning MP on again, but the
+early release itself belongs to the drawn off path (halfside_extracted_in_models).
+
+Analysis times in run D: rectifier at 50 ohm 27.8, 27.1 and 23.4 minutes at tt, slow and fast; at
+500 ohm 16.6, 15.0 and 10.0; testmode 39.4, 39.3 and 39.1; model_check's transistor run 10.0 at each
+corner; the drawn half sides 34.8 and 33.5 minutes at tt and slow, and 25.7 minutes to the stop at
+fast. These are 25 to 30 % shorter than in run B (seven slots beside a start-up run) for the same
+cycles; how much of that is the machine and how much the circuit was not separated.
