@@ -1187,6 +1187,9 @@ order, but the redrawn comparator changes the order of the extracted devices fro
 on, so almost every device of the paths gets another draw. The spread is that of run C (sigma 3.6
 to 4.0 mV a path); with a mean near -2.2 mV about 6 % of values are expected outside 8 mV, and run D
 has 8 of 120 outside against 2 in run C. The row was met at tt and slow in run C only by those draws.
+Without mismatch the extracted paths read -1.76 / -0.87, -1.56 / -1.06 and -2.05 / -0.45 mV (on /
+off) at tt, slow and fast (`signoff sim signoff/halfside.toml halfside_dc --samples 0`), within
+0.06 mV of the layout before this change.
 
 The drawn fast run stopped with 'timestep too small' at 13.95 us, 6 ns after GS falls at the end of
 a 0X stretch, with xdut.out1 as the trouble node. A copy of the run's deck that also saves side 1's
@@ -1206,3 +1209,7 @@ Analysis times in run D: rectifier at 50 ohm 27.8, 27.1 and 23.4 minutes at tt, 
 corner; the drawn half sides 34.8 and 33.5 minutes at tt and slow, and 25.7 minutes to the stop at
 fast. These are 25 to 30 % shorter than in run B (seven slots beside a start-up run) for the same
 cycles; how much of that is the machine and how much the circuit was not separated.
+
+`.ci/run` on a clean clone of commit c7c0d85 with an empty HOME took 3649 s on eight cores and ended
+SIGNOFF OPEN for both configurations, with the figures of run D (the drawn fast run stopped at the
+same time point).
